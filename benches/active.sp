@@ -1,0 +1,21 @@
+Cruvia supply current at midscale after READY, clock running
+.include common/macro.spice
+
+* released at 0.5 us, code 512
+vpd_source pd_bench 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+vcode0 codes0 0 0
+vcode1 codes1 0 0
+vcode2 codes2 0 0
+vcode3 codes3 0 0
+vcode4 codes4 0 0
+vcode5 codes5 0 0
+vcode6 codes6 0 0
+vcode7 codes7 0 0
+vcode8 codes8 0 0
+vcode9 codes9 0 {vdd}
+
+.tran 2n 8u
+.meas tran ready_at when v(ready)='vdd / 2' rise=1
+.meas tran ivdd avg i(vsupply) from=6u to=8u
+.meas tran ivdd_ua param='-ivdd * 1e6'
+.end

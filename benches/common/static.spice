@@ -1,0 +1,59 @@
+* Static harness: analog core with its decoder on a steady logic rail
+* The including deck sets the code on node ncode (a source named vcode) and ties fb to out.
+
+vsupply vdd 0 {vdd}
+
+* references through their source resistance
+vrefp_source refp_bench 0 0.45
+rrefp refp_bench vrefp 500
+vrefn_source refn_bench 0 0.15
+rrefn refn_bench vrefn 500
+
+* code bits at supply level, each through 1 kohm
+bcode0 codes0 0 v={vdd}*(floor((v(ncode)+0.25)/1) - 2*floor((v(ncode)+0.25)/2))
+rcode0 codes0 code0 1k
+bcode1 codes1 0 v={vdd}*(floor((v(ncode)+0.25)/2) - 2*floor((v(ncode)+0.25)/4))
+rcode1 codes1 code1 1k
+bcode2 codes2 0 v={vdd}*(floor((v(ncode)+0.25)/4) - 2*floor((v(ncode)+0.25)/8))
+rcode2 codes2 code2 1k
+bcode3 codes3 0 v={vdd}*(floor((v(ncode)+0.25)/8) - 2*floor((v(ncode)+0.25)/16))
+rcode3 codes3 code3 1k
+bcode4 codes4 0 v={vdd}*(floor((v(ncode)+0.25)/16) - 2*floor((v(ncode)+0.25)/32))
+rcode4 codes4 code4 1k
+bcode5 codes5 0 v={vdd}*(floor((v(ncode)+0.25)/32) - 2*floor((v(ncode)+0.25)/64))
+rcode5 codes5 code5 1k
+bcode6 codes6 0 v={vdd}*(floor((v(ncode)+0.25)/64) - 2*floor((v(ncode)+0.25)/128))
+rcode6 codes6 code6 1k
+bcode7 codes7 0 v={vdd}*(floor((v(ncode)+0.25)/128) - 2*floor((v(ncode)+0.25)/256))
+rcode7 codes7 code7 1k
+bcode8 codes8 0 v={vdd}*(floor((v(ncode)+0.25)/256) - 2*floor((v(ncode)+0.25)/512))
+rcode8 codes8 code8 1k
+bcode9 codes9 0 v={vdd}*(floor((v(ncode)+0.25)/512) - 2*floor((v(ncode)+0.25)/1024))
+rcode9 codes9 code9 1k
+
+* enables held active; the sequencer can't hold a DC solution
+vpd_source pd_bench 0 0
+rpd pd_bench pd 1k
+vpdb_source pdb_bench 0 {vdd}
+rpdb pdb_bench pdb 1k
+vbias_en_source bias_en_bench 0 {vdd}
+rbias_en bias_en_bench bias_en 1k
+vboost_source boost_bench 0 0
+rboost boost_bench boost 1k
+vout_en_source out_en_bench 0 {vdd}
+rout_en out_en_bench out_en 1k
+
+xdecode code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 sa0 sa1 sa2 sa3 sa4
++ sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 sa16 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
++ sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
++ u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 vdd 0 cruvia_decode
+xcore vdd 0 vrefp vrefn out fb sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13
++ sa14 sa15 sa16 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 u0
++ u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24
++ u25 u26 u27 u28 u29 u30 u31 bias_en boost out_en pd pdb cruvia_core
+
+* reference line of the column ADCs
+rline out line 1k
+cline line 0 10p
+
+.include ../../spice/cruvia_core.spice

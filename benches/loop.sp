@@ -1,0 +1,25 @@
+Cruvia unity-gain loop gain into the line at codes 0, 512 and 1023
+.include common/static.spice
+
+vcode ncode 0 0
+
+* The fb gates draw no current, so one series voltage injection gives the loop gain.
+vinject fb out dc 0 ac 1
+
+.control
+save v(out) v(fb)
+foreach code 0 512 1023
+  alter vcode dc = $code
+  ac dec 40 1k 1g
+  let gain = -v(out) / v(fb)
+  let gain_db = vdb(gain)
+  let phase = 180 / pi * cph(gain)
+  meas ac ugf when gain_db = 0
+  meas ac phase_at_ugf find phase when gain_db = 0
+  let pm = 180 + phase_at_ugf
+  let ugf_m = ugf / 1e6
+  echo "pm_deg = $&pm"
+  echo "ugf_mhz = $&ugf_m"
+end
+.endc
+.end

@@ -1,0 +1,14 @@
+Cruvia output noise at midscale, 1 kHz to 1 MHz
+.include common/static.spice
+
+vcode ncode 0 512
+vfeedback fb out 0
+
+.noise v(line) vrefp_source dec 20 1k 1meg 1
+.control
+run
+setplot noise2
+let vn = onoise_total * 1e6
+echo "vn_uv = $&vn"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements that Cruvia's benches hand to Python: linearity and settling."""

@@ -1,0 +1,85 @@
+"""Figures of the whole-macro transient: wake, READY, step settling and INL at four codes."""
+
+import argparse
+import sys
+
+from . import linearity, settling, wrdata
+
+LSB = linearity.NOMINAL_LSB
+BITS = 10
+STEP_CODES = (0, 1023)
+INL_CODES = (256, 512, 768, 1008)
+SHORTEST_HOLD = 100e-9
+
+
+def code_segments(times, bits, threshold):
+    """[(start, stop, code)] where the input code is constant. bits[i] is the waveform of code bit i.
+
+    Bits cross the threshold a little apart on a code change, which leaves passing codes
+    a few ns long. Those are dropped, so a step is seen between the codes on either side."""
+    codes = [sum((bits[bit][index] > threshold) << bit for bit in range(BITS)) for index in range(len(times))]
+    found, start = [], 0
+    for index in range(1, len(times) + 1):
+        if index == len(times) or codes[index] != codes[start]:
+            if times[index - 1] - times[start] >= SHORTEST_HOLD:
+                found.append((times[start], times[index - 1], codes[start]))
+            start = index
+    return found
+
+
+def figures(times, out, pd, ready, bits, vdd):
+    half = vdd / 2
+    release = settling.crossing(times, pd, half, rising=False)
+    ready_at = settling.crossing(times, ready, half, rising=True, after=release)
+    segments = [segment for segment in code_segments(times, bits, half) if segment[1] > release]
+    if not segments:
+        raise settling.SettlingError("the code never holds after the release")
+
+    # wake: the code held at release
+    first_stop = segments[0][1]
+    wake = settling.settle_time(times, out, release, first_stop, LSB)
+    held = settling.final_value(times, out, release, first_stop)
+    at_ready = out[min(range(len(times)), key=lambda index: abs(times[index] - ready_at))]
+
+    settled, steps = {}, []
+    for (start, stop, code), previous in zip(segments[1:], segments):
+        settled[code] = settling.final_value(times, out, start, stop)
+        if {code, previous[2]} == set(STEP_CODES):
+            steps.append(settling.settle_time(times, out, start, stop, LSB))
+    if len(steps) < 2:
+        raise settling.SettlingError("the run holds no rising and falling step between codes 0 and 1023")
+    missing = [code for code in (*STEP_CODES, *INL_CODES) if code not in settled]
+    if missing:
+        raise settling.SettlingError(f"codes {missing} are never held after the release")
+
+    span = (settled[1023] - settled[0]) / 1023
+    inl = [abs((settled[code] - settled[0]) / span - code) for code in INL_CODES]
+    return {
+        "wake_us": wake * 1e6,
+        "ready_us": (ready_at - release) * 1e6,
+        "ready_err_lsb": abs(at_ready - held) / LSB,
+        "settle_us": max(steps) * 1e6,
+        "inl_abs_max_lsb": max(inl),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.top", description=__doc__)
+    parser.add_argument("table", help="wrdata file with time, out, pd, ready and code0 to code9")
+    parser.add_argument("--vdd", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        table = wrdata.read(args.table)
+        column = lambda name: wrdata.column(table, name)
+        found = figures(column("time"), column("vload"), column("vpd"), column("vready"),
+                        [column(f"vcode{bit}") for bit in range(BITS)], args.vdd)
+    except (wrdata.DataError, settling.SettlingError, linearity.LinearityError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
