@@ -23,12 +23,14 @@ vcode9 codes9 0 pwl(0 0 6u 0 6.001u {vdd} 9u {vdd} 9.001u 0 15u 0 15.001u {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(line) v(pd) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+save v(line) v(pd) v(ready) v(xdut.xcore.tail) v(xdut.out_en) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 run
 linearize
 let vload = v(line)
 let vpd = v(pd)
 let vready = v(ready)
+let vtail = v(xdut.xcore.tail)
+let vouten = v(xdut.out_en)
 let vcode0 = v(code0)
 let vcode1 = v(code1)
 let vcode2 = v(code2)
@@ -39,6 +41,6 @@ let vcode6 = v(code6)
 let vcode7 = v(code7)
 let vcode8 = v(code8)
 let vcode9 = v(code9)
-wrdata top.dat vload vpd vready vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vcode6 vcode7 vcode8 vcode9
+wrdata top.dat vload vpd vready vtail vouten vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vcode6 vcode7 vcode8 vcode9
 .endc
 .end

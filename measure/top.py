@@ -1,4 +1,7 @@
-"""Figures of the whole-macro transient: wake, READY, step settling and INL at four codes."""
+"""Figures of the whole-macro transient: wake, READY, step settling and INL at four codes.
+
+tail_at_enable_mv is how far the tail gate line still is from its settled level when
+out_en rises; positive means the tails are still starved."""
 
 import argparse
 import sys
@@ -27,10 +30,11 @@ def code_segments(times, bits, threshold):
     return found
 
 
-def figures(times, out, pd, ready, bits, vdd):
+def figures(times, out, pd, ready, bits, vdd, tail, out_en):
     half = vdd / 2
     release = settling.crossing(times, pd, half, rising=False)
     ready_at = settling.crossing(times, ready, half, rising=True, after=release)
+    enabled = settling.crossing(times, out_en, half, rising=True, after=release)
     segments = [segment for segment in code_segments(times, bits, half) if segment[1] > release]
     if not segments:
         raise settling.SettlingError("the code never holds after the release")
@@ -39,7 +43,8 @@ def figures(times, out, pd, ready, bits, vdd):
     first_stop = segments[0][1]
     wake = settling.settle_time(times, out, release, first_stop, LSB)
     held = settling.final_value(times, out, release, first_stop)
-    at_ready = out[min(range(len(times)), key=lambda index: abs(times[index] - ready_at))]
+    at_ready = out[nearest(times, ready_at)]
+    tail_settled = settling.final_value(times, tail, release, first_stop)
 
     settled, steps = {}, []
     for (start, stop, code), previous in zip(segments[1:], segments):
@@ -60,19 +65,24 @@ def figures(times, out, pd, ready, bits, vdd):
         "ready_err_lsb": abs(at_ready - held) / LSB,
         "settle_us": max(steps) * 1e6,
         "inl_abs_max_lsb": max(inl),
+        "tail_at_enable_mv": (tail[nearest(times, enabled)] - tail_settled) * 1e3,
     }
+
+
+def nearest(times, time):
+    return min(range(len(times)), key=lambda index: abs(times[index] - time))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.top", description=__doc__)
-    parser.add_argument("table", help="wrdata file with time, out, pd, ready and code0 to code9")
+    parser.add_argument("table", help="wrdata file with time, vload, vpd, vready, vcode0 to vcode9, vtail and vouten")
     parser.add_argument("--vdd", type=float, required=True)
     args = parser.parse_args(argv)
     try:
         table = wrdata.read(args.table)
         column = lambda name: wrdata.column(table, name)
         found = figures(column("time"), column("vload"), column("vpd"), column("vready"),
-                        [column(f"vcode{bit}") for bit in range(BITS)], args.vdd)
+                        [column(f"vcode{bit}") for bit in range(BITS)], args.vdd, column("vtail"), column("vouten"))
     except (wrdata.DataError, settling.SettlingError, linearity.LinearityError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -159,7 +159,9 @@ def top_waveforms(rise_tau, fall_tau, vdd=1.2, bow=0.0):
     pd = [vdd if time < 1e-6 else 0.0 for time in times]
     ready = [vdd if time > 4e-6 else 0.0 for time in times]
     bits = [[vdd * ((code >> bit) & 1) for code in codes] for bit in range(top.BITS)]
-    return times, out, pd, ready, bits, vdd
+    out_en = [vdd if time > 2e-6 else 0.0 for time in times]
+    tail = [0.6 + 0.05 * math.exp(-(time - 1e-6) / 0.5e-6) if time > 1e-6 else vdd for time in times]
+    return times, out, pd, ready, bits, vdd, tail, out_en
 
 
 @pytest.mark.parametrize("rise_tau, fall_tau", [(0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)])
@@ -172,6 +174,7 @@ def test_top_takes_the_slower_step(rise_tau, fall_tau):
     assert found["wake_us"] == pytest.approx(rise_tau * math.log(0.15 / LSB) * 1e6, rel=0.02)
     assert found["inl_abs_max_lsb"] < 0.01
     assert found["ready_err_lsb"] == pytest.approx(0.15 * math.exp(-3e-6 / rise_tau) / LSB, rel=0.05, abs=1e-4)
+    assert found["tail_at_enable_mv"] == pytest.approx(50 * math.exp(-2), rel=0.02)
 
 
 def test_top_inl_sees_a_bow():
@@ -180,17 +183,17 @@ def test_top_inl_sees_a_bow():
 
 
 def test_top_without_ready_fails():
-    times, out, pd, ready, bits, vdd = top_waveforms(0.1e-6, 0.1e-6)
+    times, out, pd, ready, bits, vdd, tail, out_en = top_waveforms(0.1e-6, 0.1e-6)
     with pytest.raises(settling.SettlingError):
-        top.figures(times, out, pd, [0.0] * len(times), bits, vdd)
+        top.figures(times, out, pd, [0.0] * len(times), bits, vdd, tail, out_en)
 
 
 def test_top_without_both_steps_fails():
-    times, out, pd, ready, bits, vdd = top_waveforms(0.1e-6, 0.1e-6)
+    times, out, pd, ready, bits, vdd, tail, out_en = top_waveforms(0.1e-6, 0.1e-6)
     bits = [[vdd * ((256 >> bit) & 1) if 10e-6 <= time < 30e-6 else level for time, level in zip(times, column)]
             for bit, column in enumerate(bits)]
     with pytest.raises(settling.SettlingError):
-        top.figures(times, out, pd, ready, bits, vdd)
+        top.figures(times, out, pd, ready, bits, vdd, tail, out_en)
 
 
 def test_top_command_fails_on_a_missing_column(tmp_path):

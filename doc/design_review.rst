@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases by hand and reported the
+faults below, each with its failing case. A second reading of the plan added R8.
+Nothing in the review was simulated; the last column names the run that now
+covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Power-down at fast, 1.32 V, 85 C: about 275 logic cells leak 0.4 to 3.9 uA
+       there, the latch clock gate and decap fill add more, against 1 uA.
+     - high
+     - The logic sits on VDDL behind a stacked PMOS header in pwrctl, off in
+       power-down. Analog clamps take PD directly, drivers that take logic outputs
+       are gated by PD, the clock is gated by an OR gate after READY.
+     - Row pd_current (bench pd at fast, synthesised logic as kit transistors).
+   * - R2
+     - Code 0 at fast, 85 C: a strong-inversion mirror leaves 0.02 to 0.04 V on the
+       pair drains, and codes 0 to about 250 bend by tens of LSB.
+     - high
+     - Mirror in weak inversion so that it tracks the pair, at least 0.16 V on both
+       drains at every corner.
+     - Row low_codes (bench transfer, codes 0 to 63, slow and fast); bench amp_dc
+       prints both mirror drain voltages at 0.15 V.
+   * - R3
+     - Phase margin: 8 uA of tails gives 3 to 7 MHz of GBW with 3 to 5 pF, and a
+       large mirror puts a doublet near 4 to 5 MHz, 43 to 56 degrees against 55.
+     - high
+     - Tails 4 uA (125 nA a unit), Cc about 5 pF, nulling resistor, mirror 10 to
+       20 um^2 with its pole above 40 MHz, offset share of the mirror 1 mV.
+     - Row phase_margin (bench loop, codes 0, 512 and 1023, three corners); row
+       offset_sigma.
+   * - R4
+     - Wake at slow: the tail line (4 to 5 pF) falls 0.58 V on 1 to 1.5 uA, so the
+       tails are biased after out_en and READY rises before OUT is valid.
+     - medium
+     - A boost leg of at least 6 uA on the tail line from release to out_en.
+     - Rows wake_up and ready_error (bench top, three corners).
+   * - R5
+     - Bus clamps at fast, 85 C leak about 2 nA each, which with 5 kohm segments
+       moves midscale by 0.55 LSB. Unit gates floated in power-down.
+     - medium
+     - Two stacked long clamps on each bus, segments at most 2 kohm, every unit
+       parked on bus A in power-down.
+     - Row function (bench top at fast) and row low_codes at fast; bench path
+       prints the bus error at fast.
+   * - R6
+     - Supply ramp with PD low: flip-flops power up at random, for example READY
+       high and bias_en low, and a gated clock never moves them.
+     - medium
+     - Every sequencer output is decoded from the count, so every state runs
+       forward to the one end state. PD must be high while VDD ramps.
+     - The logic bench (pending).
+   * - R7
+     - The planted string fault at half width moves the yield only to 94 to 98 %,
+       within the sample spread of the 95 % limit.
+     - medium
+     - Plant segments at the kit's minimum rppd width with the same squares, and
+       size the real segments with all three mismatch terms.
+     - The model and its planted fault (pending).
+   * - R8
+     - READY comes from the sequencer on the switched rail. After an active period
+       PD rises, VDDL collapses and READY floats while the user's logic reads it.
+     - medium
+     - READY is driven by an always-on gate in pwrctl that holds it low while PD is
+       high or the logic reset is active.
+     - Rows ready_low_in_pd and second_wake (bench active: power-down after READY,
+       then a second wake, three corners); bench pwrctl.
