@@ -17,8 +17,9 @@ dfflibmap -liberty $liberty {*}[concat {*}[lmap cell $dont_use {list -dont_use $
 abc -liberty $liberty {*}[concat {*}[lmap cell $dont_use {list -dont_use $cell}]]
 hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 setundef -zero
-insbuf -buf sg13g2_buf_1 A X
+# Buffers only where a port would be the same net as another port; the purge first drops inner aliases.
 opt_clean -purge
+insbuf -buf sg13g2_buf_1 A X
 check -assert
 tee -o $out/$top.stat stat -liberty $liberty
 write_verilog -noattr $out/$top.v

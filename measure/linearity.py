@@ -30,20 +30,30 @@ def endpoint_errors(codes, volts):
     return inl, dnl, lsb
 
 
-def figures(codes, volts, low_codes=None):
+def figures(codes, volts):
     inl, dnl, lsb = endpoint_errors(codes, volts)
-    found = {
+    return {
         "inl_abs_max_lsb": max(map(abs, inl)),
         "dnl_abs_max_lsb": max(map(abs, dnl)),
         "dnl_min_lsb": min(dnl),
         "lsb_uv": lsb * 1e6,
     }
-    if low_codes is not None:
-        low = [abs(error) for code, error in zip(codes, inl) if round(code) <= low_codes]
-        if not low:
-            raise LinearityError(f"no code at or below {low_codes} in the sweep")
-        found["inl_low_max_lsb"] = max(low)
-    return found
+
+
+def low_codes_inl(codes, volts, low):
+    """The largest |INL| of codes first..low against the line through the first and the last point.
+
+    The sweep may skip from low to the top code, as long as every code up to low is there."""
+    codes = [round(code) for code in codes]
+    below = [index for index, code in enumerate(codes) if code <= low]
+    if not below or codes[:len(below)] != list(range(codes[0], low + 1)) or len(below) == len(codes):
+        raise LinearityError(f"need every code from the first to {low}, then a higher end point")
+    if codes[-1] <= low or any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise LinearityError("codes must rise, and the last must lie above the low codes")
+    lsb = (volts[-1] - volts[0]) / (codes[-1] - codes[0])
+    if lsb <= 0:
+        raise LinearityError(f"the transfer does not rise from end to end (LSB {lsb:.3g} V)")
+    return max(abs((volts[index] - volts[0]) / lsb - (codes[index] - codes[0])) for index in below)
 
 
 def main(argv=None):
@@ -51,11 +61,17 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata file")
     parser.add_argument("--code", default="code", help="column of codes")
     parser.add_argument("--volts", default="vout", help="column of output voltages")
-    parser.add_argument("--low", type=int, help="also print inl_low_max_lsb over codes 0 to LOW")
+    parser.add_argument("--low", type=int, help="print inl_low_max_lsb over the codes up to LOW")
+    parser.add_argument("--low-only", action="store_true", help="print only inl_low_max_lsb; the sweep may skip to its end point")
     args = parser.parse_args(argv)
+    if args.low_only and args.low is None:
+        parser.error("--low-only needs --low")
     try:
         table = wrdata.read(args.table)
-        found = figures(wrdata.column(table, args.code), wrdata.column(table, args.volts), args.low)
+        codes, volts = wrdata.column(table, args.code), wrdata.column(table, args.volts)
+        found = {} if args.low_only else figures(codes, volts)
+        if args.low is not None:
+            found["inl_low_max_lsb"] = low_codes_inl(codes, volts, args.low)
     except (wrdata.DataError, LinearityError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

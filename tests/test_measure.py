@@ -52,9 +52,37 @@ def test_low_codes_are_judged_alone():
     volts = straight(codes)
     volts[5] += 0.3 * LSB
     volts[100] += 0.8 * LSB
-    found = linearity.figures(codes, volts, low_codes=63)
-    assert found["inl_low_max_lsb"] == pytest.approx(0.3, abs=1e-6)
-    assert found["inl_abs_max_lsb"] == pytest.approx(0.8, abs=1e-6)
+    assert linearity.low_codes_inl(codes, volts, 63) == pytest.approx(0.3, abs=1e-6)
+    assert linearity.figures(codes, volts)["inl_abs_max_lsb"] == pytest.approx(0.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_low_codes_against_a_far_end_point(sign):
+    codes = list(range(0, 64)) + [1023]
+    volts = straight(codes, gain=0.98)
+    volts[20] += sign * 0.45 * LSB * 0.98
+    assert linearity.low_codes_inl(codes, volts, 63) == pytest.approx(0.45, abs=1e-6)
+
+
+def test_low_codes_with_a_gap_fail():
+    codes = list(range(0, 30)) + list(range(31, 64)) + [1023]
+    with pytest.raises(linearity.LinearityError):
+        linearity.low_codes_inl(codes, straight(codes), 63)
+
+
+def test_low_codes_without_an_end_point_fail():
+    codes = list(range(0, 64))
+    with pytest.raises(linearity.LinearityError):
+        linearity.low_codes_inl(codes, straight(codes), 63)
+
+
+def test_low_only_command(tmp_path, capsys):
+    codes = list(range(0, 64)) + [1023]
+    table = tmp_path / "low.dat"
+    table.write_text(" code vout\n" + "\n".join(f"{code} {volt:.9e}" for code, volt in zip(codes, straight(codes))) + "\n")
+    assert linearity.main([str(table), "--low", "63", "--low-only"]) == 0
+    assert capsys.readouterr().out.startswith("inl_low_max_lsb = ")
+    assert linearity.main([str(table)]) == 1
 
 
 def test_missing_code_fails():
