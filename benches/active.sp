@@ -14,7 +14,7 @@ vcode7 codes7 0 0
 vcode8 codes8 0 0
 vcode9 codes9 0 {vdd}
 
-.tran 2n 15u
+.tran 2n 15u 0 20n
 
 * current after READY
 .meas tran ready_at when v(ready)='vdd / 2' rise=1

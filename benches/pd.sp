@@ -15,7 +15,7 @@ vcode8 codes8 0 0
 vcode9 codes9 0 {vdd}
 
 * The switched rail discharges through leakage first, so average late in the run.
-.tran 5n 10u
+.tran 5n 10u 0 50n
 .meas tran ivdd avg i(vsupply) from=6u to=10u
 .meas tran ivdd_ua param='-ivdd * 1e6'
 .end

@@ -19,7 +19,7 @@ vcode8 codes8 0 pwl(0 0 6u 0 6.001u {vdd} 9u {vdd} 9.001u 0 12u 0 12.001u {vdd} 
 vcode9 codes9 0 pwl(0 0 6u 0 6.001u {vdd} 9u {vdd} 9.001u 0 15u 0 15.001u {vdd})
 
 .ic v(line)=0 v(out)=0
-.tran 2n 24u
+.tran 2n 24u 0 20n
 .control
 set wr_singlescale
 set wr_vecnames
