@@ -4,7 +4,11 @@ Cruvia output noise at midscale, 1 kHz to 1 MHz
 vcode ncode 0 512
 vfeedback fb out 0
 
-.noise v(line) vrefp_source dec 20 1k 1meg 1
+* .noise needs an AC input source; only the output density is used
+vnoise_input noise_input 0 dc 0 ac 1
+rnoise_input noise_input 0 1k
+
+.noise v(line) vnoise_input dec 20 1k 1meg 1
 .control
 run
 setplot noise2

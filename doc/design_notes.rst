@@ -28,3 +28,22 @@ Slew of 0.58 V/us at slow with Cc = 5 pF (amp_loop, slow)
 
 PMOS stack left 0.17 V at slow (hand run)
    A wider floating PMOS (20/2) brings the stacked branch to 0.19 V.
+
+Simulation of the whole macro
+-----------------------------
+
+ngspice stopped with "timestep too small" at a clock edge (bench top, typical)
+   The sequencer used the kit's tie-high cell for the constant at the first stage of
+   its reset synchroniser. That cell holds an inner node on a diode-connected NMOS
+   alone, and the run stalled on it a few clock edges later. The first stage now
+   takes rstn as its data input, which is high whenever the stage is out of reset,
+   so the netlist has no tie cell.
+
+ngspice stopped with "timestep too small" as the logic rail rose (bench top, typical)
+   When VDDL rises from 0 V, the latch nodes of every flip-flop climb together
+   and reach their switching point at about 0.36 V with no asymmetry to pick a side.
+   With second-order Gear (and with trapezoidal integration) the step then collapsed,
+   at the same instant whatever the tolerances, shunts, pin capacitances or flip-flop
+   type. First-order Gear (backward Euler) passes it, so every transient runs with
+   maxord=1. Its extra damping only matters for ringing near the step size, far
+   above the loop's 2 MHz.

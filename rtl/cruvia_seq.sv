@@ -26,9 +26,11 @@ module cruvia_seq #(
     assign gclk = clk | ready;
 
     // reset synchroniser
+    // rstn stands in for the constant 1 at the first stage, which keeps a tie cell out of the
+    // netlist: the kit's tie cell holds a node on a diode alone, and ngspice stalls on it.
     always_ff @(posedge gclk or negedge rstn) begin
         if (!rstn) sync <= 2'b00;
-        else       sync <= {sync[0], 1'b1};
+        else       sync <= {sync[0], rstn};
     end
 
     // saturating count; values past Last fall back onto it
