@@ -44,7 +44,8 @@ vpdw pdw0 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 14u 0 14.001u {vdd})
 rpdw pdw0 pdw 1k
 vpdbw pdbw0 0 pwl(0 0 5u 0 5.001u {vdd} 14u {vdd} 14.001u 0)
 rpdbw pdbw0 pdbw 1k
-* en and boost float low while the logic rail is off
+* en and boost sit at mid-rail while the logic rail is off, the worst case
+* for a crowbar current
 venw enw0 0 pwl(0 0.6 5.2u 0.6 5.201u {vdd} 14u {vdd} 14.001u 0.6)
 renw enw0 enw 1k
 vboostw boostw0 0 pwl(0 0.6 5.2u 0.6 5.201u {vdd} 6.2u {vdd} 6.201u 0)
@@ -79,8 +80,12 @@ meas tran ipd avg i(vwake) from=16u to=22u
 let ratio = tail_2us/$tail_op
 echo "bias_ratio = $&ratio"
 let boost_ua = (boost_end - tail_wake)*1e6
+let settle_level = 1.01*tail_wake
+meas tran tail_back when i(vtailw)=$&settle_level fall=1 td=6.2u
+let tail_settle_us = (tail_back - 6.2e-6)*1e6
 let ipd_na = -ipd*1e9
 echo "boost_ua = $&boost_ua"
+echo "tail_settle_us = $&tail_settle_us"
 echo "ipd_na = $&ipd_na"
 
 alterparam tramp=200u
