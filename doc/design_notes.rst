@@ -47,3 +47,32 @@ ngspice stopped with "timestep too small" as the logic rail rose (bench top, typ
    type. First-order Gear (backward Euler) passes it, so every transient runs with
    maxord=1. Its extra damping only matters for ringing near the step size, far
    above the loop's 2 MHz.
+
+Open: ngspice stops at flip-flop switching with the switched logic rail (benches top and active)
+   With the sequencer on the rail from pwrctl, runs stop with "timestep too small" when
+   the logic reset is released or at a later clock edge. The named node is always the
+   first resistor-fed pin in the node order, which points to an evaluation that fails
+   everywhere at once rather than to that node. What was run, each on the sequencer
+   and pwrctl alone with the analog core left out:
+
+   - the sequencer alone on an ideal rail, reset and clock: passes with first-order
+     Gear, also with the rail ramped from 0 V in 10 to 50 ns;
+   - pwrctl beside that sequencer but not connected to it: passes;
+   - the sequencer on the rail from pwrctl, or on an ideal rail with its reset from
+     pwrctl: stops, at reset release or at a clock edge;
+   - none of these moved it to a pass: trapezoidal integration, a tighter or looser
+     reltol, abstol, vntol, trtol, itl4, gmin, rshunt (1e9 to 1e12), cshunt, KLU, an
+     ideal resistor and capacitor in place of the reset delay, MIM in place of the
+     MOS decoupling, the Schmitt trigger's feedback removed, 1 nF on the rail,
+     100 fF on the reset and clock nets, and the other flip-flop of the library.
+
+   The cause is not found yet. Until it is, the rows of benches top and active stay
+   open where a run stops.
+
+Open: one code off the line in the 1024-code sweep (bench transfer, typical)
+   In the full DC sweep, code 492 lies 1.05 LSB high and every other code is within
+   0.07 LSB. At that point both buses sit about 0.3 mV above the level they have at
+   codes 491 and 493 (bus A 0.30038 V against 0.30005 V), with the same unit gates
+   selected as the decode asks. A short sweep over codes 488 to 496 puts 492 on the
+   line. So the long sweep settles on another solution of the string and tap
+   selectors at that one code. The cause is not found yet.

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import wrdata
+from . import print_figures, wrdata
 
 NOMINAL_LSB = 0.3 / 1024
 
@@ -75,8 +75,7 @@ def main(argv=None):
     except (wrdata.DataError, LinearityError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

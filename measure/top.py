@@ -6,7 +6,7 @@ out_en rises; positive means the tails are still starved."""
 import argparse
 import sys
 
-from . import linearity, settling, wrdata
+from . import linearity, print_figures, settling, wrdata
 
 LSB = linearity.NOMINAL_LSB
 BITS = 10
@@ -86,8 +86,7 @@ def main(argv=None):
     except (wrdata.DataError, settling.SettlingError, linearity.LinearityError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

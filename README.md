@@ -25,7 +25,25 @@ OUT = V(tap s) + k/32 (V(tap s+1) - V(tap s)), k being the lower five code bits.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `bash .ci/run` on a clean clone of commit f050f58, every block as its
+SPICE schematic (no layout is drawn yet, and the model is not built). "Stopped" means
+ngspice ended the run with "timestep too small" before the figure, which
+`doc/design_notes.rst` describes.
+
+| Row | Limit | Typical | Slow | Fast | Source | Status |
+|---|---|---|---|---|---|---|
+| Fine-segment INL, highest segment (LSB) | 0.5 | 0.014 | 0.022 | 0.011 | schematic | met |
+| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.98 | | | schematic | missed, one code (492) |
+| INL of codes 0 to 63 (LSB) | 0.5 | | 0.025 | 0.045 | schematic | met |
+| Phase margin, codes 0, 512, 1023 (deg) | 55 | 72.1 | 72.6 | 70.3 | schematic | met |
+| Unity-gain frequency (MHz) | | 1.89 | 1.59 | 2.31 | schematic | printed |
+| Power-down VDD current (uA) | 1 | | | 0.107 | schematic | met |
+| Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic | met |
+| Midscale offset sigma, 30 samples at 1.14 V (mV) | 1.5 | 1.38 | | | schematic | met (stretch) |
+| Output noise, 1 kHz to 1 MHz (uV rms) | 150 | 50.4 | 49.1 | 51.6 | schematic, .noise | met (stretch) |
+| Settling, wake-up, function, READY error | 2 us, 5 us, 0.5 LSB, 1 LSB | stopped | stopped | stopped | schematic | open |
+| Active current, READY in power-down, second wake | 100 uA, 10 %, 5 us | stopped | stopped | stopped | schematic | open |
+| Yield, model agreement, logic bench and flow | | | | | | not built |
 
 ## Getting started
 
