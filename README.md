@@ -56,10 +56,12 @@ items in `signoff/pending`.
 On a fresh machine, two commands do everything:
 
 ```
-bash .ci/run          # installs what is missing, then runs make check: logic, tests, the whole sign-off, open items
-make signoff          # the main job alone: logic, the whole sign-off with its results table, open items
+bash .ci/run          # installs what is missing, then runs the test command below
+make signoff          # the main job: logic, the whole sign-off with its results table, open items
 ```
 
+The test command is `make check`: it builds the logic from source, runs the Python
+tests, runs `signoff run` on each configuration in `signoff/` and prints the open items.
 `make test` runs only the Python tests. While designing, one bench runs at one corner
 with `signoff sim signoff/cruvia.toml BENCH --corner typical`.
 
