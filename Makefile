@@ -30,6 +30,8 @@ test:
 signoff: logic
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(JOBS) $$config || status=1; \
+	  table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
+	  if [ -f $$table ]; then echo "Results of $$config:"; cat $$table; else echo "$$config wrote no results table"; fi; \
 	done; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
