@@ -69,8 +69,8 @@ cpdload pd 0 0.5p
 cpdbload pdb 0 0.5p
 creadyload ready 0 0.5p
 
-* PD pin: high, low at 1 us, high again at 3.5 us
-vpdin pdin0 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 3.5u 0 3.501u {vdd})
+* PD pin: high, low at 0.3 us, high again at 1.6 us
+vpdin pdin0 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0 1.6u 0 1.601u {vdd})
 rpdin pdin0 pdin 1k
 cpdin pdin 0 50f
 
@@ -81,33 +81,33 @@ cclk clk 0 50f
 
 * readyl from a tri-state driver on its own supply
 * It holds readyl high through the first power-down, is low after wake-up
-* until 2.5 us, high until 3.4 us, and then lets readyl float high through the
+* until 1 us, high until 1.55 us, and then lets readyl float high through the
 * second power-down.
 vdrive drive 0 {vdd}
-vready rdya0 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2.5u 0 2.501u {vdd})
+vready rdya0 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0 1u 0 1.001u {vdd})
 rready rdya0 rdya 1k
-vreadyoe rdyoe0 0 pwl(0 0 3.4u 0 3.401u {vdd})
+vreadyoe rdyoe0 0 pwl(0 0 1.55u 0 1.551u {vdd})
 rreadyoe rdyoe0 rdyoe 1k
 xreadyl readyl rdya rdyoe drive 0 sg13g2_ebufn_2
 creadyl readyl 0 20f
 
 .control
 save v(vdd) v(pdin) v(vddl) v(rstn) v(ready) v(readyl) i(vdd)
-tran 1n 5u
+tran 1n 2.5u
 
-meas tran vsup find v(vdd) at=2u
-meas tran vddl_top find v(vddl) at=2.4u
+meas tran vsup find v(vdd) at=0.9u
+meas tran vddl_top find v(vddl) at=0.9u
 let half = vsup/2
 let high = 0.9*vsup
 let rstn_half = vddl_top/2
 meas tran vddl_rise trig v(pdin) val=$&half fall=1 targ v(vddl) val=$&high rise=1
 meas tran rstn_delay trig v(pdin) val=$&half fall=1 targ v(rstn) val=$&rstn_half rise=1
-meas tran vddl_low min v(vddl) from=1.1u to=3.4u
-meas tran vddl_mean avg v(vddl) from=1.1u to=3.4u
-meas tran ready_pd1 max v(ready) from=0 to=1u
-meas tran ready_pd2 max v(ready) from=3.51u to=5u
-meas tran ready_on min v(ready) from=2.6u to=3.4u
-meas tran ipd avg i(vdd) from=4u to=5u
+meas tran vddl_low min v(vddl) from=0.4u to=1.55u
+meas tran vddl_mean avg v(vddl) from=0.4u to=1.55u
+meas tran ready_pd1 max v(ready) from=0 to=0.3u
+meas tran ready_pd2 max v(ready) from=1.61u to=2.5u
+meas tran ready_on min v(ready) from=1.1u to=1.55u
+meas tran ipd avg i(vdd) from=2u to=2.5u
 
 let vddl_rise_ns = vddl_rise*1e9
 let rstn_delay_ns = rstn_delay*1e9
