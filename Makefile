@@ -2,10 +2,13 @@
 
 PYTHON ?= python3
 YOSYS ?= yosys
+IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC := cruvia_decode cruvia_seq
 LOGIC_NETLISTS := $(LOGIC:%=build/logic/%.spice)
+# RTL that the whole-macro transients run through d_cosim
+LOGIC_COSIM := build/logic/cruvia_seq.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -14,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: logic
 
-logic: $(LOGIC_NETLISTS)
+logic: $(LOGIC_NETLISTS) $(LOGIC_COSIM)
 
 build/logic/%.json: rtl/%.sv logic/synth.tcl
 	@mkdir -p build/logic
@@ -22,6 +25,10 @@ build/logic/%.json: rtl/%.sv logic/synth.tcl
 
 build/logic/%.spice: build/logic/%.json scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< $* $(STDCELL_SPICE) $@
+
+build/logic/%.vvp: rtl/%.sv
+	@mkdir -p build/logic
+	$(IVERILOG) -g2012 -o $@ $<
 
 test:
 	$(PYTHON) -m pytest -q tests

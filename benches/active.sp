@@ -1,8 +1,14 @@
 Cruvia supply current at midscale after READY, then power-down and a second wake
-.include common/macro.spice
+.include common/wake.spice
 
-* released at 0.5 us, back in power-down from 8 us to 10 us, released again; code 512
-vpd_source pd_bench 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 8u 0 8.001u {vdd} 10u {vdd} 10.001u 0)
+* Second-order Gear: no flip-flop is left in the matrix, so the first-order setting of the
+* configuration is not needed here.
+.option maxord=2
+
+* supply ramp with PD high, released at 0.5 us, back in power-down from 6 us to 8 us,
+* released again; code 512
+vpd_source pd_bench 0 pwl(0 0 0.3u {vdd} 0.5u {vdd} 0.501u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0)
+vclk_source clk_bench 0 pulse(0 {vdd} 0.32u 1n 1n 49n 100n)
 vcode0 codes0 0 0
 vcode1 codes1 0 0
 vcode2 codes2 0 0
@@ -12,20 +18,20 @@ vcode5 codes5 0 0
 vcode6 codes6 0 0
 vcode7 codes7 0 0
 vcode8 codes8 0 0
-vcode9 codes9 0 {vdd}
+vcode9 codes9 0 pwl(0 0 0.3u {vdd})
 
-.tran 2n 15u 0 20n
+.tran 2n 12.5u 0 20n uic
 
 * current after READY
 .meas tran ready_at when v(ready)='vdd / 2' rise=1
-.meas tran ivdd avg i(vsupply) from=6u to=8u
+.meas tran ivdd avg i(vsupply) from=5u to=6u
 .meas tran ivdd_ua param='-ivdd * 1e6'
 
 * READY must fall with PD and stay low while the logic rail is off
-.meas tran ready_pd_max max v(ready) from=8.2u to=10u
+.meas tran ready_pd_max max v(ready) from=6.2u to=8u
 .meas tran ready_pd_max_pct param='ready_pd_max / vdd * 100'
 
 * second wake
 .meas tran ready_again when v(ready)='vdd / 2' rise=2
-.meas tran rewake_ready_us param='(ready_again - 10u) * 1e6'
+.meas tran rewake_ready_us param='(ready_again - 8u) * 1e6'
 .end

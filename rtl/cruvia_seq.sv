@@ -4,6 +4,8 @@
 // flip-flops power up in runs forward to the single end state, in which READY implies
 // every enable. Once READY is high the counter clock is held high by an OR gate, because
 // the library's latch clock gate is dont_use.
+`timescale 1ns/1ps
+
 module cruvia_seq #(
     parameter int BoostCycles = 10,
     parameter int ReadyCycles = 25
