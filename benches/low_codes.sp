@@ -6,8 +6,10 @@ vsweep nsweep 0 0
 bcode_map ncode 0 v = v(nsweep) > 63.5 ? 1023 : v(nsweep)
 vfeedback fb out 0
 
-* KLU is about a third faster on this circuit; this deck runs no .noise
-.option klu
+* KLU is about a third faster on this circuit, and this deck runs no .noise. Its default
+* pivot threshold lets the Newton steps scatter by millivolts until one is small by chance
+* (bench transfer took a code 1 LSB high that way), so the threshold is 0.1.
+.option klu pivrel=0.1
 
 .dc vsweep 0 64 1
 .control
