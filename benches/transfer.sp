@@ -1,20 +1,69 @@
 Cruvia 10-bit transfer over all 1024 codes
 .include common/static.spice
 
-vcode ncode 0 0
+* three solves a code, each from the one before; the control section below counts on three
+vsweep nsweep 0 0
+bcode_map ncode 0 v = floor((v(nsweep) + 0.25) / 3)
 vfeedback fb out 0
 
-* one sweep, so each code starts from the previous code's solution; KLU is about a third
-* faster on this circuit, and this deck runs no .noise
-.option klu
-.dc vcode 0 1023 1
+* ngspice takes the first Newton iterate whose step is small as the solution, and on this
+* circuit the steps scatter by millivolts: code 492 came out 1 LSB high that way at the
+* configuration's reltol of 1e-4. With reltol 1e-6 and vntol 1e-8 every code's last solve
+* moves by under 1 uV. A pivot threshold of 0.1 also settles the steps, but then the
+* sweep stops at code 591. This deck runs no .noise, which KLU would break.
+.option klu reltol=1e-6 vntol=1e-8
+
+.dc vsweep 0 3071 1
 .control
-set wr_singlescale
-set wr_vecnames
 save v(ncode) v(line)
 run
-let code = v(ncode)
-let vout = v(line)
-wrdata transfer.dat code vout
+
+* last solve of each code, and how far it moved from the one before
+let solves = 3
+let codes = floor(length(v(ncode)) / solves)
+let code = vector(codes)
+let vout = vector(codes)
+let moved = vector(codes)
+let k = 0
+while k < codes
+  let last = solves * k + solves - 1
+  if codes = 1024
+    let at = v(ncode)[last]
+  else
+    let at = k
+  end
+  let code[at] = v(ncode)[last]
+  let vout[at] = v(line)[last]
+  let moved[at] = abs(v(line)[last] - v(line)[last - 1])
+  let k = k + 1
+end
+let worst = vecmax(moved)
+let worst_code = -1
+let k = 0
+while k < codes
+  if moved[k] = worst
+    let worst_code = code[k]
+  end
+  let k = k + 1
+end
+
+* The table is withheld, so that the post script fails, when the sweep stopped early or a
+* code's output still moved by more than 3 uV (0.01 LSB) when solved again.
+if codes < 1024
+  echo error: the sweep stopped after $&codes codes
+else
+  if worst > 3e-6
+    echo error: code $&worst_code moved by $&worst V when solved again
+  else
+    echo transfer: the last solves moved by at most $&worst V, at code $&worst_code
+    setplot new
+    let index = dc1.code
+    let code = dc1.code
+    let vout = dc1.vout
+    set wr_singlescale
+    set wr_vecnames
+    wrdata transfer.dat code vout
+  end
+end
 .endc
 .end
