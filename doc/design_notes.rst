@@ -48,12 +48,12 @@ ngspice stopped with "timestep too small" as the logic rail rose (bench top, typ
    maxord=1. Its extra damping only matters for ringing near the step size, far
    above the loop's 2 MHz.
 
-Open: ngspice stops at flip-flop switching with the switched logic rail (benches top and active)
-   With the sequencer on the rail from pwrctl, runs stop with "timestep too small" when
-   the logic reset is released or at a later clock edge. The named node is always the
-   first resistor-fed pin in the node order, which points to an evaluation that fails
-   everywhere at once rather than to that node. What was run, each on the sequencer
-   and pwrctl alone with the analog core left out:
+ngspice stops at flip-flop switching with the switched logic rail (benches top and active)
+   With the sequencer on the rail from pwrctl, runs stopped with "timestep too small"
+   at a step of 2.5e-20 s, when the logic reset was released or at a later clock edge.
+   The named node was always the first resistor-fed pin in the node order, which
+   pointed to an evaluation that failed everywhere at once. What was run first, each
+   on the sequencer and pwrctl alone with the analog core left out:
 
    - the sequencer alone on an ideal rail, reset and clock: passes with first-order
      Gear, also with the rail ramped from 0 V in 10 to 50 ns;
@@ -66,13 +66,92 @@ Open: ngspice stops at flip-flop switching with the switched logic rail (benches
      MOS decoupling, the Schmitt trigger's feedback removed, 1 nF on the rail,
      100 fF on the reset and clock nets, and the other flip-flop of the library.
 
-   The cause is not found yet. Until it is, the rows of benches top and active stay
-   open where a run stops.
+   The cause is in the simulator, not in the circuit. ngspice 45 hands OSDI devices
+   (the kit's PSP) the last Newton iterate as their terminal voltages and does not put
+   the last accepted solution back after it rejects a step. PSP has no voltage
+   limiting, so when an iterate inside a flip-flop overshoots at a clock edge its
+   nodes run to hundreds of volts, PSP returns NaN, and every retry starts from NaN
+   until the step is 2.5e-20 s. A probe wrapped around psp103.osdi showed NaN at every
+   terminal of every evaluation after the first one. One sg13g2_dfrbpq_1 toggling on a
+   resistor-fed rail stops in 1 to 3 of 12 runs of 5 us, and options only move the
+   stop. So the long whole-macro transients run the sequencer as its RTL through
+   d_cosim, with its outputs through kit buffer cells on VDDL, and its transistor
+   netlist stays in bench pd, where it sits still. This is row R9 of the design review.
 
-Open: one code off the line in the 1024-code sweep (bench transfer, typical)
-   In the full DC sweep, code 492 lies 1.05 LSB high and every other code is within
-   0.07 LSB. At that point both buses sit about 0.3 mV above the level they have at
-   codes 491 and 493 (bus A 0.30038 V against 0.30005 V), with the same unit gates
-   selected as the decode asks. A short sweep over codes 488 to 496 puts 492 on the
-   line. So the long sweep settles on another solution of the string and tap
-   selectors at that one code. The cause is not found yet.
+Only one Icarus simulation in an ngspice process (benches top and active)
+   With the decoder in a second d_cosim instance beside the sequencer, ngspice
+   printed "This VVP simulation has already run and can not be reused" and then
+   crashed. Icarus runs once in a process, so every module of a deck has to sit under
+   one d_cosim instance. The sequencer is the only one in these benches.
+
+Decoder in d_cosim stalls at the first code change (bench top, typical)
+   With the sequencer and the decoder under one wrapper in d_cosim, the run went
+   about a third faster a time point up to 5.4 us, and then stopped advancing at the
+   first code step (5.6 us not reached in 4.5 minutes, 7 us not in 49 minutes). The
+   cause is not found. The decoder's kit cells neither stop the run nor dominate its
+   step time (top takes 6 minutes at each corner), so the transient benches keep it
+   on transistors.
+
+A 20 ns maximum step reads settling short (bench top, typical and slow)
+   With second-order Gear and a 20 ns maximum step the settling time read about 2 %
+   short of a 2 ns run, and at slow the release of the logic reset, 8 ns after a clock
+   edge, fell on the other side of that edge. Top now runs with a 5 ns maximum step,
+   which agrees with the 2 ns run within 1 ns. In the product PD and CLK have no phase
+   relation, so wake and READY can come one clock period (0.1 us) later than the
+   bench shows.
+
+Wake boost overshoot on the tail line (bench top, every corner)
+   The boost leg pulls the tail gate line 0.41 V (slow) to 0.63 V (fast) past its
+   settled level, and the line is still 0.24 to 0.37 V over-driven when out_en rises.
+   The output stage is enabled with the tails over-driven, not starved, and at typical
+   the line is back within 25 mV 2 us after the release and within 1 mV after 3 us,
+   before READY at 3.8 us.
+   The wake figure (2.1 to 2.3 us against 5 us) and the output error at READY
+   (0.005 LSB) show it harmless at all three corners, so the boost is kept as it is.
+
+Code 492 off the line in the 1024-code sweep (bench transfer, typical)
+   In the full DC sweep code 492 lay 1.05 LSB high while every other code was within
+   0.07 LSB, and a short sweep put it on the line. The circuit has no second operating
+   point there: solved alone, with KLU or Sparse and at default or tight tolerances
+   (reltol 1e-6, vntol 1e-8), the code gives 0.2947781 V every time. A sweep over codes
+   470 to 500 took it 1.02 LSB high again, and solving it once more with the code held
+   moved the output back to the line in two steps, which no real solution does. ngspice
+   judges convergence by the size of the Newton step alone, and with KLU's default
+   pivot threshold (1e-3) the steps on this circuit scatter by millivolts, so a small
+   step by chance was taken as the solution. Codes 332, 204, 510 and 511 were off by
+   0.05 to 0.17 LSB the same way.
+
+   Each of these was run over all 1024 codes at typical, from a copy of the bench's
+   run folder, with every code solved two to four times:
+
+   - KLU pivot threshold 0.1: every code up to 590 is right and its second solve
+     moves by less than 0.4 uV, but the sweep stops at code 591, rising or falling,
+     and the code fails from scratch as well (gmin, source stepping and the
+     transient operating point all fail). A threshold of 0.07 stops at code 224.
+   - pivot thresholds 0.01, 0.03 and 0.05: every code is solved and the INL is
+     0.079 LSB, but at a few codes the last solve still moves by 6 to 25 uV (code
+     108 at 0.01, codes 220 and 350 at 0.03, code 172 at 0.05).
+   - the default threshold with reltol 1e-6 and vntol 1e-8: every code is solved,
+     the last of three solves moves by at most 0.12 uV, and the INL is 0.079 LSB
+     (21 minutes on a loaded machine).
+
+   The bench now runs the last of these. It solves every code three times, each
+   from the one before, and withholds its table when the last solve of a code moves
+   the output by more than 3 uV (0.01 LSB) or the sweep stops early. Bench low_codes
+   runs KLU at pivot threshold 0.1, which gives the same figures as before (0.025 LSB
+   at slow, 0.045 LSB at fast) on its 65 codes.
+
+About 140 Newton iterations a code in the transfer sweep (bench transfer, typical)
+   The sweep took 146 000 iterations for the 1024 codes, 93 % of the time in loading
+   the devices, with 219 fall-backs to gmin stepping. A probe wrapped around
+   psp103.osdi showed where they go. After a code step the inner stack nodes of the
+   decoder's cells (mux2, xnor2, nand3) jump to 10 to 160 V in the first Newton step,
+   because PSP has no voltage limiting, and then crawl back by about 30 mV an
+   iteration through the exponential current of the off transistors. That costs 30 to
+   60 iterations a code in the decoder alone. At about one code in five those wild
+   outputs drive the amplifier's gates to NaN, and ngspice starts again from scratch
+   with gmin stepping (300 to 400 iterations). Gray-code order, four or eight smoothed
+   steps between codes, itl2 of 20 to 300, rshunt, gmin and noopiter did not help, and
+   the decoder must stay transistors in this row. So the sweep still takes about 20
+   minutes at typical, not the 10 that were planned.
+

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and reported the
-faults below, each with its failing case. A second reading of the plan added R8.
-Nothing in the review was simulated; the last column names the run that now
-covers each case.
+faults below, each with its failing case. A second reading of the plan added R8,
+and the first review of the built circuit added R9. Nothing in the plan review was
+simulated; the last column names the run that now covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,9 @@ covers each case.
        tails are biased after out_en and READY rises before OUT is valid.
      - medium
      - A boost leg of at least 6 uA on the tail line from release to out_en.
-     - Rows wake_up and ready_error (bench top, three corners).
+     - Rows wake_up and ready_error (bench top, three corners). In the CI run of
+       commit 445e999 the wake took 2.16, 2.20 and 2.27 us and the output was
+       within 0.005 LSB when READY rose (typical, slow, fast).
    * - R5
      - Bus clamps at fast, 85 C leak about 2 nA each, which with 5 kohm segments
        moves midscale by 0.55 LSB. Unit gates floated in power-down.
@@ -53,7 +55,8 @@ covers each case.
      - Two stacked long clamps on each bus, segments at most 2 kohm, every unit
        parked on bus A in power-down.
      - Row function (bench top at fast) and row low_codes at fast; bench path
-       prints the bus error at fast.
+       prints the bus error at fast. In the CI run of commit 445e999 the INL at
+       codes 256 to 1008 was 0.114 LSB and over codes 0 to 63 0.045 LSB at fast.
    * - R6
      - Supply ramp with PD low: flip-flops power up at random, for example READY
        high and bias_en low, and a gated clock never moves them.
@@ -75,4 +78,20 @@ covers each case.
      - READY is driven by an always-on gate in pwrctl that holds it low while PD is
        high or the logic reset is active.
      - Rows ready_low_in_pd and second_wake (bench active: power-down after READY,
-       then a second wake, three corners); bench pwrctl.
+       then a second wake, three corners); bench pwrctl. In the CI run of commit
+       445e999 READY stayed below 6e-5 % of VDD in power-down and rose again 3.82
+       to 3.92 us after the second release.
+   * - R9
+     - Whole-macro transient with the synthesised sequencer on pwrctl, any corner:
+       at a clock edge a Newton iterate inside a kit flip-flop overshoots to hundreds
+       of volts, PSP returns NaN, and ngspice hands the OSDI devices that iterate
+       again on every retry, so the step falls to 2.5e-20 s and the run stops. Found
+       at the first review of the built circuit.
+     - high
+     - The sequencer runs as its RTL through d_cosim in the long transients, and its
+       outputs drive kit buffer cells on VDDL through bridges. Its transistor
+       netlist stays in bench pd, where it sits still. The logic bench, which is not
+       built yet, is to check the gate-level netlist against the RTL.
+     - Rows settling, wake_up, function and ready_error (bench top, three corners)
+       and active_current (bench active, typical), all run to the end in the CI
+       run of commit 445e999.

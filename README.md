@@ -25,30 +25,44 @@ OUT = V(tap s) + k/32 (V(tap s+1) - V(tap s)), k being the lower five code bits.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit f050f58, every block as its
-SPICE schematic (no layout is drawn yet, and the model is not built). "Stopped" means
-ngspice ended the run with "timestep too small" before the figure, which
-`doc/design_notes.rst` describes.
+Figures from `bash .ci/run` on a clean clone of commit 445e999 (26 minutes on 8
+cores), every analog block and the decoder as their SPICE schematics (no layout is
+drawn yet, and the model is not built). In benches top and active the sequencer runs
+as its RTL and everything else as transistors (RTL plus schematic); every other bench
+is all transistors.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
 | Fine-segment INL, highest segment (LSB) | 0.5 | 0.014 | 0.022 | 0.011 | schematic | met |
-| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.98 | | | schematic | missed, one code (492) |
+| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.079 | | | schematic | met |
 | INL of codes 0 to 63 (LSB) | 0.5 | | 0.025 | 0.045 | schematic | met |
+| Settling of the 0.15 to 0.45 V step (us) | 2 | 0.61 | 0.79 | 0.43 | RTL plus schematic | met |
+| Wake-up from PD release to 1 LSB (us) | 5 | 2.16 | 2.20 | 2.27 | RTL plus schematic | met |
+| INL at codes 256, 512, 768, 1008 after wake-up (LSB) | 0.5 | 0.067 | 0.053 | 0.114 | RTL plus schematic | met |
+| Output error when READY rises (LSB) | 1 | 0.005 | 0.005 | 0.005 | RTL plus schematic | met |
+| READY after release (us) | | 3.82 | 3.92 | 3.82 | RTL plus schematic | printed |
+| Tail line at out_en, from its settled level (mV) | | -294 | -239 | -375 | RTL plus schematic | printed |
 | Phase margin, codes 0, 512, 1023 (deg) | 55 | 72.1 | 72.6 | 70.3 | schematic | met |
 | Unity-gain frequency (MHz) | | 1.89 | 1.59 | 2.31 | schematic | printed |
+| Active VDD current at midscale (uA) | 100 | 35.5 | 24.3 | 53.8 | RTL plus schematic | met (row at typical) |
+| READY in power-down after an active period (% of VDD) | 10 | 1.7e-6 | 1.6e-7 | 5.7e-5 | RTL plus schematic | met |
+| READY after a second release (us) | 5 | 3.82 | 3.92 | 3.82 | RTL plus schematic | met |
 | Power-down VDD current (uA) | 1 | | | 0.107 | schematic | met |
 | Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic | met |
 | Midscale offset sigma, 30 samples at 1.14 V (mV) | 1.5 | 1.38 | | | schematic | met (stretch) |
 | Output noise, 1 kHz to 1 MHz (uV rms) | 150 | 50.4 | 49.1 | 51.6 | schematic, .noise | met (stretch) |
-| Settling, wake-up, function, READY error | 2 us, 5 us, 0.5 LSB, 1 LSB | stopped | stopped | stopped | schematic | open |
-| Active current, READY in power-down, second wake | 100 uA, 10 %, 5 us | stopped | stopped | stopped | schematic | open |
 | Yield, model agreement, logic bench and flow | | | | | | not built |
+
+The wake boost pulls the tail gate line past its settled level, so the tails are still
+over-driven when out_en rises (the negative tail figures above). The line is back
+within 1 mV about 3 us after the release, before READY, and the wake-up and READY
+figures show the overshoot harmless at every corner (`doc/design_notes.rst`).
 
 ## Getting started
 
-The machine needs ngspice, Yosys (with read_slang), the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges this project. `signoff`
+The machine needs ngspice (with its XSPICE code models and the Icarus bridge `ivlng`),
+Icarus Verilog, Yosys (with read_slang), the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command that judges this project. `signoff`
 is a tool the project needs, not part of it. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list of open
 items in `signoff/pending`.
@@ -64,6 +78,27 @@ The test command is `make check`: it builds the logic from source, runs the Pyth
 tests, runs `signoff run` on each configuration in `signoff/` and prints the open items.
 `make test` runs only the Python tests. While designing, one bench runs at one corner
 with `signoff sim signoff/cruvia.toml BENCH --corner typical`.
+
+## Simulating the whole macro
+
+Benches top and active run the sequencer as its RTL inside ngspice (d_cosim with
+Icarus, built by `make logic` into `build/logic/cruvia_seq.vvp`), because ngspice
+restarts the kit's OSDI transistors from a diverged Newton iterate after a rejected
+step, and a kit flip-flop clocked for microseconds then stops the run with NaN. Its
+outputs reach the analog blocks through kit buffer cells (sg13g2_buf_1) on the
+switched rail VDDL, and pwrctl, the decoder and every analog block stay transistors.
+Bench pd keeps the sequencer's transistor netlist, where it sits still in power-down.
+Both benches start from a 0.3 us supply ramp with PD high and no operating point
+(`uic`), since the operating point of the whole macro fails at the slow corner. PD
+must be high while VDD ramps in any use of the macro.
+
+The active current (bench active, midscale, READY high, clock running) is the VDD
+current of everything that is transistors there: the analog core, pwrctl, the
+decoder's cells and the four buffers on VDDL. The sequencer's own cells are RTL in
+that run and draw nothing. After READY its counter clock is held by the clock gate,
+so its flip-flops no longer switch, and the kit's typical Liberty
+(sg13g2_stdcell_typ_1p20V_25C) gives 5.8 nA of leakage for its 33 cells, which is
+not added to the figure.
 
 ## Layout of the repository
 
