@@ -27,14 +27,9 @@ let moved = vector(codes)
 let k = 0
 while k < codes
   let last = solves * k + solves - 1
-  if codes = 1024
-    let at = v(ncode)[last]
-  else
-    let at = k
-  end
-  let code[at] = v(ncode)[last]
-  let vout[at] = v(line)[last]
-  let moved[at] = abs(v(line)[last] - v(line)[last - 1])
+  let code[k] = v(ncode)[last]
+  let vout[k] = v(line)[last]
+  let moved[k] = abs(v(line)[last] - v(line)[last - 1])
   let k = k + 1
 end
 let worst = vecmax(moved)
