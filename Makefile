@@ -12,10 +12,10 @@ LOGIC_COSIM := build/logic/cruvia_seq.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic test signoff pending check clean
+.PHONY: all logic layout crossings test signoff pending check clean
 .SECONDARY:
 
-all: logic
+all: logic layout
 
 logic: $(LOGIC_NETLISTS) $(LOGIC_COSIM)
 
@@ -30,13 +30,40 @@ build/logic/%.vvp: rtl/%.sv
 	@mkdir -p build/logic
 	$(IVERILOG) -g2012 -o $@ $<
 
+# Drawn unit-pair array: GDS into build/, a picture of it into doc/
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/pairs.gds
+
+build/layout/pairs.gds: layout/pairs.tcl
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pairs.tcl </dev/null
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $@ doc/pairs_layout.png
+
+# Each block's shortest bench at the corner crossings, outside CI
+crossings: logic layout
+	$(PYTHON) scripts/crossings.py doc/crossings.rst
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole. The pending list is printed whatever the verdict.
-signoff: logic
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run -j $(JOBS) $$config || status=1; \
+# Every configuration, whole. The macro's configuration takes most of the time on its
+# transfer sweep, so the others run beside it on SIDE_JOBS cores and print afterwards.
+# The pending list is printed whatever the verdict.
+MAIN_CONFIG := signoff/cruvia.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+SIDE_JOBS ?= 1
+
+signoff: logic layout
+	@mkdir -p build/signoff; status=0; \
+	( side=0; for config in $(SIDE_CONFIGS); do \
+	    signoff run -j $(SIDE_JOBS) $$config || side=1; \
+	  done; exit $$side ) > build/signoff/side.log 2>&1 & side_pid=$$!; \
+	signoff run -j $$(( $(JOBS) > $(SIDE_JOBS) + 1 ? $(JOBS) - $(SIDE_JOBS) : 1 )) $(MAIN_CONFIG) || status=1; \
+	wait $$side_pid || status=1; cat build/signoff/side.log; \
+	for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do \
 	  table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
 	  if [ -f $$table ]; then echo "Results of $$config:"; cat $$table; else echo "$$config wrote no results table"; fi; \
 	done; $(MAKE) --no-print-directory pending; exit $$status

@@ -155,3 +155,72 @@ About 140 Newton iterations a code in the transfer sweep (bench transfer, typica
    the decoder must stay transistors in this row. So the sweep still takes about 20
    minutes at typical, not the 10 that were planned.
 
+
+Drawn pair array
+----------------
+
+Devices drawn over each other (make layout)
+   The kit's Magic generators always draw at the origin of the edit cell, so the
+   second device overwrote the first. Every device is now its own cell and is placed
+   with getcell.
+
+188 pSD.i errors in KLayout's deck (make layout, DRC)
+   The generator draws the n-well guard ring too close to a gate end that has no poly
+   contact, and pSD must enclose a PMOS gate by 0.3 um. The script moves the ring out
+   by 0.18 um (set_y_to_guard 0.40), and the row pitch grew to 14 um to keep 1.8 um
+   between wells on different nets.
+
+Four M1.a errors at the mirror (make layout, DRC)
+   The gate-to-drain short of the mirror diode left a 0.15 um notch against the
+   generator's gate bar. The short now runs up to the bar's top edge.
+
+Wire-estimate capacitors refused by LVS
+   Ideal elements fail LVS, and a drawn block loses its estimates anyway. The 100 fF
+   on tail and fb and the 20 fF on each unit gate left spice/pairs.spice.
+
+Fine INL sweep lost at slow with the array extracted (pairs configuration)
+   With the drawn array and the decoder's kit cells extracted, the Sparse solver lost
+   one code of the slow sweep (gmin and source stepping failed and the transient
+   operating point ran for over 10 minutes). The deck of that configuration runs KLU
+   at pivot threshold 0.1, as low_codes does, and slow then takes about 2 minutes.
+
+Phase margin 69.4 degrees at fast with the array extracted (bench loop)
+   The drawn array's wiring took about one degree at every corner, and midscale at fast
+   fell to 69.4 degrees, under the 70 degrees that we keep as our own margin above the
+   55 of the specification. Each of these was run on bench loop at typical, slow and
+   fast with the array extracted (worst code, worst corner):
+
+   ============================================  =============  ===========
+   Change                                         Worst margin   UGF at fast
+   ============================================  =============  ===========
+   none (Cc 4.3 pF, nulling resistor 1.1 kohm)    69.4 deg       2.33 MHz
+   nulling resistor 1.4 kohm (rppd 1 x 5 um)      70.1 deg       2.33 MHz
+   Cc 4.6 pF (cap_cmim 55.5 um square)            70.8 deg       2.18 MHz
+   both of the above                              71.5 deg       2.18 MHz
+   nulling resistor 1.6 kohm (1 x 6 um)           70.8 deg       2.33 MHz
+   nulling resistor 1.9 kohm (1 x 7 um)           71.5 deg       2.33 MHz
+   ============================================  =============  ===========
+
+   The resistor alone gives the same margin as both changes together and keeps the
+   bandwidth and slew rate, so the nulling resistor is now rppd 1 x 7 um. Its zero
+   moves into the left half plane far above the unity-gain frequency. The planted
+   Miller-capacitor fault still fails at every corner with it (52.7, 53.9 and 49.7
+   degrees).
+
+Power-down bench lost its operating point at slow (bench pd, corner crossings)
+   At the slow corner and at the slow-cold crossing at 1.32 V, gmin and source stepping
+   both failed and the transient operating point stopped with "timestep too small",
+   so pd printed nothing there. Only the fast corner carries a row, so CI had never
+   met it. The whole-macro harness of pd now ramps the supply and the references from
+   0 V in 0.3 us with PD high from the start, and the transient starts with uic, as
+   top and active already do. At fast the current is unchanged (0.107 uA), and it is
+   0.7 nA at slow and 1.3 nA at the slow-cold crossing.
+
+Offset sigma 1.61 mV with the array extracted (bench offset, typical at 1.14 V)
+   The 30 fixed-seed samples gave 1.38 mV on the schematic and 1.61 mV with the array
+   extracted. The extraction splits each two-finger mirror device into two devices and
+   renumbers every device, so the same seeds draw different values. Another draw of 30
+   samples on the extraction (seed 2) gave 1.21 mV. A sigma taken from 30 samples is
+   only known to about 13 %, and these three figures lie within that spread of each
+   other around the 1.5 mV limit. The row is a stretch row, so it is printed and listed
+   as open, with no design change tried yet.

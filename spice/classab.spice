@@ -37,8 +37,9 @@ xmsf yf dis y vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmno out x vss vss sg13_lv_nmos w=80u l=1.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 xmpo out y vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
-* miller compensation, 4.3 pF with 1.1 kohm, near 1/gm of the output
-xrz out cz vss rppd w=1u l=4u b=0
+* miller compensation, 4.3 pF; 1.9 kohm sits above 1/gm of the output, so the zero gives
+* phase lead that makes up for the drawn array's wiring
+xrz out cz vss rppd w=1u l=7u b=0
 xcc cz x cap_cmim w=53.5u l=53.5u
 
 * enable, dis = nand(en, pdb) so that a floating en draws nothing, act = nor(dis, pd)

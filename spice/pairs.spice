@@ -48,43 +48,7 @@ xmd7 tail tail vdd vdd sg13_lv_pmos w=1.6u l=9u as=0.544p ad=0.544p ps=3.88u pd=
 
 * mirror load, two output fingers each so that mir and x sit at the output nmos gate voltage;
 * weak inversion at 2 uA, 15 um^2, pole near 50 MHz
-xmm0 mir mir vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmm1 x mir vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmm0 mir mir vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u
+xmm1 x mir vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 
-* wire estimate
-ctail tail vss 100f
-cfb fb vss 100f
-* wire estimate, one per unit gate
-cg0 g0 vss 20f
-cg1 g1 vss 20f
-cg2 g2 vss 20f
-cg3 g3 vss 20f
-cg4 g4 vss 20f
-cg5 g5 vss 20f
-cg6 g6 vss 20f
-cg7 g7 vss 20f
-cg8 g8 vss 20f
-cg9 g9 vss 20f
-cg10 g10 vss 20f
-cg11 g11 vss 20f
-cg12 g12 vss 20f
-cg13 g13 vss 20f
-cg14 g14 vss 20f
-cg15 g15 vss 20f
-cg16 g16 vss 20f
-cg17 g17 vss 20f
-cg18 g18 vss 20f
-cg19 g19 vss 20f
-cg20 g20 vss 20f
-cg21 g21 vss 20f
-cg22 g22 vss 20f
-cg23 g23 vss 20f
-cg24 g24 vss 20f
-cg25 g25 vss 20f
-cg26 g26 vss 20f
-cg27 g27 vss 20f
-cg28 g28 vss 20f
-cg29 g29 vss 20f
-cg30 g30 vss 20f
-cg31 g31 vss 20f
 .ends pairs

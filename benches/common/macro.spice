@@ -1,10 +1,12 @@
 * Whole-macro harness: supply, references, clock, the macro and its load
 * The including deck drives pd_bench and the code sources codes0 to codes9.
+* The supply ramps from 0 V and the transient starts with uic, because the operating
+* point of the macro in power-down fails at the slow process corners.
 
-vsupply vdd 0 {vdd}
-vrefp_source refp_bench 0 0.45
+vsupply vdd 0 pwl(0 0 0.3u {vdd})
+vrefp_source refp_bench 0 pwl(0 0 0.3u 0.45)
 rrefp refp_bench vrefp 500
-vrefn_source refn_bench 0 0.15
+vrefn_source refn_bench 0 pwl(0 0 0.3u 0.15)
 rrefn refn_bench vrefn 500
 crefp vrefp 0 1p
 crefn vrefn 0 1p

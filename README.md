@@ -61,7 +61,8 @@ figures show the overshoot harmless at every corner (`doc/design_notes.rst`).
 ## Getting started
 
 The machine needs ngspice (with its XSPICE code models and the Icarus bridge `ivlng`),
-Icarus Verilog, Yosys (with read_slang), the IHP SG13G2 kit under `$PDK_ROOT`, and
+Icarus Verilog, Yosys (with read_slang), Magic, netgen, KLayout with its Python module
+(in `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the sign-off command that judges this project. `signoff`
 is a tool the project needs, not part of it. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list of open
@@ -71,10 +72,10 @@ On a fresh machine, two commands do everything:
 
 ```
 bash .ci/run          # installs what is missing, then runs the test command below
-make signoff          # the main job: logic, the whole sign-off with its results table, open items
+make signoff          # the main job: logic, layout, the whole sign-off with its results tables, open items
 ```
 
-The test command is `make check`: it builds the logic from source, runs the Python
+The test command is `make check`: it builds the logic and the layout from source, runs the Python
 tests, runs `signoff run` on each configuration in `signoff/` and prints the open items.
 `make test` runs only the Python tests. While designing, one bench runs at one corner
 with `signoff sim signoff/cruvia.toml BENCH --corner typical`.
@@ -100,13 +101,54 @@ so its flip-flops no longer switch, and the kit's typical Liberty
 (sg13g2_stdcell_typ_1p20V_25C) gives 5.8 nA of leakage for its 33 cells, which is
 not added to the figure.
 
+## Drawn unit-pair array
+
+The amplifier's first stage (`pairs`: 32 unit pairs with their tails, the eight
+tail-line diodes and the NMOS mirror load) is drawn by `layout/pairs.tcl` from the
+kit's Magic device generators. `make layout` writes `build/layout/pairs.gds` and the
+picture `doc/pairs_layout.png`; the GDS is never committed.
+
+![Drawn unit-pair array](doc/pairs_layout.png)
+
+The units sit in a 4 x 8 grid at a pitch of 12 x 14 um, each pair in its own n-well
+tied to its source and each tail in a well on VDD, with a ring of dummy units around
+the grid. Units 2i and 2i+1 sit mirrored through the centre of the grid, so that every
+even prefix of the thermometer code has its centroid exactly at the centre and a
+linear gradient cancels there (row 3 at the top):
+
+| | col 0 | col 1 | col 2 | col 3 | col 4 | col 5 | col 6 | col 7 |
+|---|---|---|---|---|---|---|---|---|
+| row 3 | 30 | 21 | 14 | 9 | 11 | 12 | 23 | 28 |
+| row 2 | 25 | 18 | 5 | 2 | 0 | 7 | 16 | 27 |
+| row 1 | 26 | 17 | 6 | 1 | 3 | 4 | 19 | 24 |
+| row 0 | 29 | 22 | 13 | 10 | 8 | 15 | 20 | 31 |
+
+The mirror load is interdigitated (ABBA over four fingers) with a dummy finger on each
+side. The eight tail-line diodes sit in a row under the grid, without dummies of their
+own. The gate pins g0 to g31 are labelled on each unit's gate pad, inside the array,
+so a route at the level above has to bring them out. The array measures 120 x 95 um.
+
+`signoff/pairs.toml` (kind analog) holds the drawing to the kit's KLayout DRC deck and
+to netgen LVS against `spice/pairs.spice` and `spice/unitpair.spice`, extracts its
+capacitance, and remeasures the fine-segment INL of the highest segment with the array
+extracted and every other block as its schematic (row fine_inl_drawn). In
+`signoff/cruvia.toml` the array is also simulated as its extraction, in every bench.
+
+## Corner crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the
+specification's supply and temperature ranges allow (slow process cold at 1.32 V,
+fast process hot at 1.14 V, and transistors against passives in both directions) and
+writes `doc/crossings.rst`. It is not part of CI.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block; cruvia_core and cruvia only instantiate |
 | rtl/ | cruvia_decode and cruvia_seq in SystemVerilog |
-| logic/, scripts/ | synthesis onto sg13g2_stdcell and the netlist writer for ngspice |
+| logic/, scripts/ | synthesis onto sg13g2_stdcell, the netlist writer for ngspice, the layout picture and the crossing runs |
+| layout/ | the Magic script that draws the unit-pair array |
 | benches/ | plain ngspice decks, one a figure group |
 | measure/ | linearity and settling measurements that the benches' post scripts run |
 | signoff/ | the configuration, the locked limits and the open items |
