@@ -224,3 +224,12 @@ Offset sigma 1.61 mV with the array extracted (bench offset, typical at 1.14 V)
    only known to about 13 %, and these three figures lie within that spread of each
    other around the 1.5 mV limit. The row is a stretch row, so it is printed and listed
    as open, with no design change tried yet.
+
+Transfer sweep takes about 36 minutes with the array extracted (bench transfer, CI run)
+   In the CI run of the drawn array the 1024-code sweep took about 36 minutes at
+   typical, and about 30 minutes in an earlier run of the same configuration, against
+   about 20 minutes with the schematic array. It fell back to gmin stepping at 180
+   codes (219 before), so it does not take more fall-backs. The extraction adds the 88
+   shorted dummy devices and 459 wiring capacitors, which do not explain a factor of
+   1.5 on their own. The cause is not found, and the whole CI run now takes 46 minutes
+   against its aim of 30. This is listed as open.

@@ -25,33 +25,40 @@ OUT = V(tap s) + k/32 (V(tap s+1) - V(tap s)), k being the lower five code bits.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 445e999 (26 minutes on 8
-cores), every analog block and the decoder as their SPICE schematics (no layout is
-drawn yet, and the model is not built). In benches top and active the sequencer runs
-as its RTL and everything else as transistors (RTL plus schematic); every other bench
-is all transistors.
+Figures from `bash .ci/run` on a clean clone of commit 0f082fc (46 minutes on 8
+cores, part of it beside the crossing runs). The unit-pair array is simulated as its
+capacitance extraction in every bench (extracted), every other analog block and the
+decoder as their SPICE schematics. In benches top and active the sequencer runs as
+its RTL and everything else as transistors (RTL plus extracted). The model is not
+built yet.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Fine-segment INL, highest segment (LSB) | 0.5 | 0.014 | 0.022 | 0.011 | schematic | met |
-| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.079 | | | schematic | met |
-| INL of codes 0 to 63 (LSB) | 0.5 | | 0.025 | 0.045 | schematic | met |
-| Settling of the 0.15 to 0.45 V step (us) | 2 | 0.61 | 0.79 | 0.43 | RTL plus schematic | met |
-| Wake-up from PD release to 1 LSB (us) | 5 | 2.16 | 2.20 | 2.27 | RTL plus schematic | met |
-| INL at codes 256, 512, 768, 1008 after wake-up (LSB) | 0.5 | 0.067 | 0.053 | 0.114 | RTL plus schematic | met |
-| Output error when READY rises (LSB) | 1 | 0.005 | 0.005 | 0.005 | RTL plus schematic | met |
-| READY after release (us) | | 3.82 | 3.92 | 3.82 | RTL plus schematic | printed |
-| Tail line at out_en, from its settled level (mV) | | -294 | -239 | -375 | RTL plus schematic | printed |
-| Phase margin, codes 0, 512, 1023 (deg) | 55 | 72.1 | 72.6 | 70.3 | schematic | met |
-| Unity-gain frequency (MHz) | | 1.89 | 1.59 | 2.31 | schematic | printed |
-| Active VDD current at midscale (uA) | 100 | 35.5 | 24.3 | 53.8 | RTL plus schematic | met (row at typical) |
-| READY in power-down after an active period (% of VDD) | 10 | 1.7e-6 | 1.6e-7 | 5.7e-5 | RTL plus schematic | met |
-| READY after a second release (us) | 5 | 3.82 | 3.92 | 3.82 | RTL plus schematic | met |
-| Power-down VDD current (uA) | 1 | | | 0.107 | schematic | met |
+| Fine-segment INL, highest segment (LSB) | 0.5 | 0.014 | 0.022 | 0.011 | extracted | met |
+| Same, configuration pairs, only the array drawn (LSB) | 0.5 | 0.014 | 0.022 | 0.011 | extracted | met |
+| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.080 | | | extracted | met |
+| INL of codes 0 to 63 (LSB) | 0.5 | | 0.025 | 0.045 | extracted | met |
+| Settling of the 0.15 to 0.45 V step (us) | 2 | 0.64 | 0.83 | 0.46 | RTL plus extracted | met |
+| Wake-up from PD release to 1 LSB (us) | 5 | 2.13 | 2.16 | 2.26 | RTL plus extracted | met |
+| INL at codes 256, 512, 768, 1008 after wake-up (LSB) | 0.5 | 0.068 | 0.053 | 0.114 | RTL plus extracted | met |
+| Output error when READY rises (LSB) | 1 | 0.005 | 0.005 | 0.005 | RTL plus extracted | met |
+| READY after release (us) | | 3.82 | 3.92 | 3.82 | RTL plus extracted | printed |
+| Tail line at out_en, from its settled level (mV) | | -294 | -239 | -375 | RTL plus extracted | printed |
+| Phase margin, codes 0, 512, 1023 (deg) | 55 | 73.5 | 74.1 | 71.5 | extracted | met |
+| Unity-gain frequency (MHz) | | 1.91 | 1.60 | 2.33 | extracted | printed |
+| Active VDD current at midscale (uA) | 100 | 35.5 | 24.3 | 53.8 | RTL plus extracted | met (row at typical) |
+| READY in power-down after an active period (% of VDD) | 10 | 1.7e-6 | 1.6e-7 | 5.7e-5 | RTL plus extracted | met |
+| READY after a second release (us) | 5 | 3.82 | 3.92 | 3.82 | RTL plus extracted | met |
+| Power-down VDD current (uA) | 1 | | | 0.107 | extracted | met |
 | Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic | met |
-| Midscale offset sigma, 30 samples at 1.14 V (mV) | 1.5 | 1.38 | | | schematic | met (stretch) |
-| Output noise, 1 kHz to 1 MHz (uV rms) | 150 | 50.4 | 49.1 | 51.6 | schematic, .noise | met (stretch) |
+| Midscale offset sigma, 30 samples at 1.14 V (mV) | 1.5 | 1.61 | | | extracted | missed (stretch, listed) |
+| Output noise, 1 kHz to 1 MHz (uV rms) | 150 | 50.5 | 49.1 | 51.6 | extracted, .noise | met (stretch) |
 | Yield, model agreement, logic bench and flow | | | | | | not built |
+
+Configuration pairs passes DRC (the kit's KLayout deck, zero errors), LVS and its
+row, with SIGNOFF PASS. Both planted faults of these parts were caught in that run:
+a Miller capacitor of 35.5 um square in place of 53.5 um fails the phase margin, and
+one unit's well tie left out of the layout script fails LVS.
 
 The wake boost pulls the tail gate line past its settled level, so the tails are still
 over-driven when out_en rises (the negative tail figures above). The line is back
