@@ -1,5 +1,10 @@
-Cruvia 10-bit transfer over all 1024 codes
+Cruvia 10-bit transfer
 .include common/static.spice
+
+* codes swept; measure.transfer_parts rewrites this line to run ranges of codes side by side
+.param first_code=0 last_code=1023
+.csparam first_code={first_code}
+.csparam last_code={last_code}
 
 * three solves a code, each from the one before; the control section below counts on three
 vsweep nsweep 0 0
@@ -13,7 +18,7 @@ vfeedback fb out 0
 * sweep stops at code 591. This deck runs no .noise, which KLU would break.
 .option klu reltol=1e-6 vntol=1e-8
 
-.dc vsweep 0 3071 1
+.dc vsweep {3*first_code} {3*last_code+2} 1
 .control
 save v(ncode) v(line)
 run
@@ -44,7 +49,8 @@ end
 
 * The table is withheld, so that the post script fails, when the sweep stopped early or a
 * code's output still moved by more than 3 uV (0.01 LSB) when solved again.
-if codes < 1024
+* csparam values can come back a hair off the integer, so compare with half a code to spare
+if codes < last_code - first_code + 0.5
   echo error: the sweep stopped after $&codes codes
 else
   if worst > 3e-6

@@ -225,11 +225,17 @@ Offset sigma 1.61 mV with the array extracted (bench offset, typical at 1.14 V)
    other around the 1.5 mV limit. The row is a stretch row, so it is printed and listed
    as open, with no design change tried yet.
 
-Transfer sweep takes about 36 minutes with the array extracted (bench transfer, CI run)
-   In the CI run of the drawn array the 1024-code sweep took about 36 minutes at
-   typical, and about 30 minutes in an earlier run of the same configuration, against
-   about 20 minutes with the schematic array. It fell back to gmin stepping at 180
-   codes (219 before), so it does not take more fall-backs. The extraction adds the 88
-   shorted dummy devices and 459 wiring capacitors, which do not explain a factor of
-   1.5 on their own. The cause is not found, and the whole CI run now takes 46 minutes
-   against its aim of 30. This is listed as open.
+Transfer sweep takes about 36 minutes in CI (bench transfer, typical)
+   In the CI run of the drawn array the 1024-code sweep took about 36 minutes, and the
+   whole CI run 46 minutes against its aim of 30. Run alone at typical, with six other
+   single-thread runs on the machine, the sweep took 27 minutes on the extraction and 28
+   minutes on the schematic array, with the same INL (0.0796 and 0.0794 LSB). So the
+   extraction did not slow it, and the 36 minutes came from a machine loaded on every
+   core. The sweep also started only about 10 minutes into the run, because signoff runs
+   the rows in the specification's order and transfer comes after the 30 offset samples.
+
+   The bench is now a command that runs the deck over four ranges of 256 codes, one
+   ngspice each, side by side, and joins their tables (measure.transfer_parts). Each
+   range starts from its own operating point. At typical it took 5.6 minutes, and every
+   one of the 1024 outputs came out equal to the single sweep's to the last digit. The
+   ranges run on cores that the other benches have freed by the time transfer starts.

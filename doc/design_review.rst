@@ -30,7 +30,7 @@ simulated; the last column names the run that now covers each case.
      - high
      - Mirror in weak inversion so that it tracks the pair, at least 0.16 V on both
        drains at every corner.
-     - Row low_codes (bench transfer, codes 0 to 63, slow and fast); bench amp_dc
+     - Row low_codes (bench low_codes, codes 0 to 63, slow and fast); bench amp_dc
        prints both mirror drain voltages at 0.15 V.
    * - R3
      - Phase margin: 8 uA of tails gives 3 to 7 MHz of GBW with 3 to 5 pF, and a

@@ -17,8 +17,9 @@ def control_section():
     return deck[deck.index(".control"):]
 
 
-def run(tmp_path, move="1e-7", sweep_end=3071):
+def run(tmp_path, move="1e-7", sweep_end=3071, first=0, last=1023):
     circuit = CASE.read_text().replace("MOVE", move).replace("SWEEP_END", str(sweep_end))
+    circuit = circuit.replace("FIRST", str(first)).replace("LAST", str(last))
     (tmp_path / "check.sp").write_text(circuit + control_section())
     done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     table = tmp_path / "transfer.dat"
@@ -62,3 +63,16 @@ def test_sweep_that_stops_early_withholds_the_table(tmp_path):
     log, table = run(tmp_path, sweep_end=2999)
     assert table is None
     assert "error: the sweep stopped after 1000 codes" in log
+
+
+@pytest.mark.parametrize("first, last", [(256, 511), (512, 767), (768, 1023)])
+def test_range_of_codes_is_complete_when_swept_to_its_end(tmp_path, first, last):
+    log, table = run(tmp_path, sweep_end=3 * last + 2, first=first, last=last)
+    assert table is not None, log
+    assert wrdata.column(table, "code") == [float(code) for code in range(first, last + 1)]
+
+
+def test_range_of_codes_cut_short_withholds_the_table(tmp_path):
+    log, table = run(tmp_path, sweep_end=3 * 510 + 2, first=256, last=511)
+    assert table is None
+    assert "error: the sweep stopped after 255 codes" in log
