@@ -239,3 +239,5 @@ Transfer sweep takes about 36 minutes in CI (bench transfer, typical)
    range starts from its own operating point. At typical it took 5.6 minutes, and every
    one of the 1024 outputs came out equal to the single sweep's to the last digit. The
    ranges run on cores that the other benches have freed by the time transfer starts.
+   In the CI run of a3c28d5 transfer started about 8 minutes in, and the whole run took
+   16 minutes.

@@ -25,8 +25,8 @@ OUT = V(tap s) + k/32 (V(tap s+1) - V(tap s)), k being the lower five code bits.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 0f082fc (46 minutes on 8
-cores, part of it beside the crossing runs). The unit-pair array is simulated as its
+Figures from `bash .ci/run` on a clean clone of commit a3c28d5 (16 minutes on 8
+cores). The unit-pair array is simulated as its
 capacitance extraction in every bench (extracted), every other analog block and the
 decoder as their SPICE schematics. In benches top and active the sequencer runs as
 its RTL and everything else as transistors (RTL plus extracted). The model is not
