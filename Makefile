@@ -12,7 +12,7 @@ LOGIC_COSIM := build/logic/cruvia_seq.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout crossings test signoff pending check clean
+.PHONY: all logic layout crossings plots flow tb test signoff pending check clean
 .SECONDARY:
 
 all: logic layout
@@ -45,6 +45,20 @@ build/layout/pairs.gds: layout/pairs.tcl
 # Each block's shortest bench at the corner crossings, outside CI
 crossings: logic layout
 	$(PYTHON) scripts/crossings.py doc/crossings.rst
+
+# Self-checking logic benches, RTL and gate level
+tb: logic
+	$(PYTHON) scripts/rtl_bench.py --out build/tb --no-make
+
+# Logic through the stock OpenROAD flow, outside the sign-off's own run
+flow:
+	$(PYTHON) flow/run_flow.py --work build/flow
+
+# Datasheet plots from the tables of a signoff run; RUN names that run on every plot
+RESULTS ?= build/signoff/cruvia
+plots:
+	@test -n "$(RUN)" || { echo "error: name the run that made $(RESULTS), as in make plots RUN='CI run of COMMIT'" >&2; exit 1; }
+	$(PYTHON) scripts/plots.py $(RESULTS) doc/plots --run "$(RUN)"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -20,6 +20,14 @@ foreach code 0 512 1023
   let ugf_m = ugf / 1e6
   echo "pm_deg = $&pm"
   echo "ugf_mhz = $&ugf_m"
+
+  * midscale response for the datasheet
+  if $code = 512
+    set wr_singlescale
+    set wr_vecnames
+    let freq = real(frequency)
+    wrdata loop.dat freq gain_db phase
+  end
 end
 .endc
 .end

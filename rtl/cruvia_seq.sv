@@ -18,7 +18,9 @@ module cruvia_seq #(
     output logic ready
 );
 
-    localparam int Last = BoostCycles + ReadyCycles;
+    // out_en comes at count Enable, READY ReadyCycles later
+    localparam int Enable = BoostCycles + 1;
+    localparam int Last = Enable + ReadyCycles;
     localparam int Width = $clog2(Last + 1);
 
     logic [1:0]       sync;
@@ -35,17 +37,16 @@ module cruvia_seq #(
         else       sync <= {sync[0], rstn};
     end
 
-    // saturating count; values past Last fall back onto it
+    // count up; from Last on, ready holds gclk high, so the count stays where it is
     always_ff @(posedge gclk or negedge rstn) begin
-        if (!rstn)                     count <= '0;
-        else if (count >= Width'(Last)) count <= Width'(Last);
-        else if (sync[1])              count <= count + 1'b1;
+        if (!rstn)        count <= '0;
+        else if (sync[1]) count <= count + 1'b1;
     end
 
     // outputs from the count
     assign bias_en = count != '0;
     assign boost   = count != '0 && count <= Width'(BoostCycles);
-    assign out_en  = count > Width'(BoostCycles);
+    assign out_en  = count >= Width'(Enable);
     assign ready   = count >= Width'(Last);
 
 endmodule

@@ -1,0 +1,20 @@
+Cruvia model bench: midscale operating point and output noise
+.include common/static.spice
+
+vcode ncode 0 512
+vfeedback fb out 0
+
+* .noise needs an AC input source; only the output density is used
+vnoise_input noise_input 0 dc 0 ac 1
+rnoise_input noise_input 0 1k
+
+.control
+set filetype=ascii
+op
+write op.raw v(vrefp) v(vrefn) v(xcore.t0) v(xcore.t32) v(out) v(xcore.tail) v(xcore.x) v(xcore.xpairs.mir)
+noise v(line) vnoise_input dec 20 1k 1meg
+setplot noise1
+write density.raw onoise_spectrum
+setplot noise2
+write total.raw onoise_total
+.endc

@@ -1,0 +1,5 @@
+"""Lookup-table model of Cruvia's interpolating amplifier and reference string."""
+
+
+class ModelError(Exception):
+    pass
