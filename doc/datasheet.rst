@@ -80,7 +80,7 @@ Wake-up (PD falls)
    synchroniser the sequencer counts CLK. The bias is enabled at the first count, a
    boost leg charges the tail line for the first 10 cycles, the output stage is then
    enabled, and READY rises after 35 cycles. OUT is within 1 LSB about 2.2 us after PD
-   falls and READY comes at about 3.8 us. Once READY is high the counter's clock is held.
+   falls and READY comes at about 3.9 us. Once READY is high the counter's clock is held.
 
 Active
    A new code is decoded at once. At a segment boundary only one unit and the idle bus
@@ -89,7 +89,7 @@ Active
 Results
 -------
 
-The figures come from ``bash .ci/run`` on a clean clone of commit RUNCOMMIT (the CI
+The figures come from ``bash .ci/run`` on a clean clone of commit f777959 (the CI
 run). Source names what was simulated: extracted means the unit-pair array as its
 capacitance extraction with every other block as its transistor schematic, RTL plus
 extracted means the same with the sequencer as its RTL (whole-macro transients), and
@@ -97,7 +97,129 @@ model means the Python lookup-table model, fed from simulations of the same corn
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -20 C, resistors and
 capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs).
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Source
+   * - Fine-segment INL, highest segment, endpoint fit (LSB)
+     - 0.5
+     - 0.014
+     - 0.022
+     - 0.011
+     - extracted
+   * - 10-bit INL, all 1024 codes (LSB)
+     - 0.5
+     - 0.080
+     -
+     -
+     - extracted
+   * - INL of codes 0 to 63 (LSB)
+     - 0.5
+     -
+     - 0.025
+     - 0.045
+     - extracted
+   * - INL at codes 256, 512, 768, 1008 after wake-up (LSB)
+     - 0.5
+     - 0.068
+     - 0.053
+     - 0.114
+     - RTL plus extracted
+   * - 10-bit INL yield within 1 LSB, 1000 samples (%)
+     - at least 95
+     -
+     - 100
+     -
+     - model
+   * - Model against transistors, highest segment, worst of 5 samples (LSB)
+     - 0.1
+     - 0.020
+     - 0.031
+     - 0.015
+     - model and extracted
+   * - Settling of the 0.15 to 0.45 V step to 1 LSB (us)
+     - 2
+     - 0.64
+     - 0.83
+     - 0.46
+     - RTL plus extracted
+   * - Wake-up from PD release to 1 LSB (us)
+     - 5
+     - 2.13
+     - 2.16
+     - 2.26
+     - RTL plus extracted
+   * - READY after PD release, first and second wake-up (us)
+     - 5
+     - 3.92
+     - 4.02
+     - 3.92
+     - RTL plus extracted
+   * - Output error when READY rises (LSB)
+     - 1
+     - 0.0034
+     - 0.0035
+     - 0.0037
+     - RTL plus extracted
+   * - Phase margin, worst of codes 0, 512, 1023 (deg)
+     - at least 55
+     - 73.5
+     - 74.1
+     - 71.5
+     - extracted
+   * - Unity-gain frequency at code 512 (MHz)
+     -
+     - 1.91
+     - 1.60
+     - 2.33
+     - extracted
+   * - Active VDD current at midscale (uA)
+     - 100
+     - 35.5
+     - 24.3
+     - 53.8
+     - RTL plus extracted
+   * - Power-down VDD current (uA)
+     - 1
+     -
+     -
+     - 0.107
+     - extracted
+   * - Midscale offset sigma at 1.14 V, 30 samples (mV)
+     - 1.5 (stretch)
+     - 1.61
+     -
+     -
+     - extracted
+   * - Output noise, 1 kHz to 1 MHz (uV rms)
+     - 150 (stretch)
+     - 50.5
+     - 49.1
+     - 51.6
+     - extracted, .noise
+   * - Bias current after a supply ramp, over its operating point
+     - 0.95 to 1.05
+     - 1.000
+     - 1.000
+     - 1.000
+     - schematic
+
+Limits without a qualifier are maxima. The offset sigma misses its stretch limit of
+1.5 mV. The same 30 samples on the schematic array gave 1.38 mV and another draw of 30
+on the extraction 1.21 mV, so the figure lies within the spread of a 30-sample sigma;
+no design change has been tried for it. At 1.14 V the unit pairs alone give a sigma of
+1.16 mV each at slow (model fit), and averaged over 32 units they add only about
+0.2 mV, so by this estimate the mirror load holds the largest share.
+
+The logic passes its self-checking testbench on the RTL and on the gate-level netlist
+with no failure, and after the stock OpenROAD flow it has 37.8 ns of setup slack and
+0.124 ns of hold slack at the flow's slow and fast corners with a 5 % derate, with no
+routing violation (263 cells, 118.7 x 118.7 um with the platform's power rings).
 
 Curves
 ------
@@ -137,4 +259,9 @@ with a ring of dummies, the tail-line diodes below and the interdigitated mirror
 Open items
 ----------
 
-OPEN_ITEMS
+The offset sigma above is the only figure that misses its limit, and it is a stretch
+row. Only the unit-pair array is drawn; the other blocks are simulated as their
+schematics. The NMOS mirror's mismatch is not in the model, which is a likely cause of
+the remaining 0.02 to 0.03 LSB between the model and the transistors. No static timing
+check covers the clock gate of the sequencer (gclk = CLK | READY), which is safe
+because READY changes only while CLK is high.

@@ -241,3 +241,79 @@ Transfer sweep takes about 36 minutes in CI (bench transfer, typical)
    ranges run on cores that the other benches have freed by the time transfer starts.
    In the CI run of a3c28d5 transfer started about 8 minutes in, and the whole run took
    16 minutes.
+
+
+Model
+-----
+
+Short rppd segments came out 20 to 35 % low in the fit (bench model, slow)
+   The first fit took sigma(dR/R) of the sample runs straight against 1/sqrt(WL). The
+   contact heads add a fixed resistance that does not scale with the body, so short
+   resistors were fitted badly. The fit now takes R W = rsh L + heads apart first and
+   fits the sheet, width and length terms on the body. It gives 1.58 %um, 0.92 and
+   1.03 %um^1.5 against the kit's 1.5, 1.0 and 1.0.
+
+A 39 MB log from the rppd sample run (bench model)
+   A .op card with run printed every node and model parameter of 9000 resistors. The
+   deck now calls op inside .control.
+
+Device values in a subcircuit not found (bench agree)
+   Inside subcircuits the kit's OSDI devices are named n.PATH.nsg13_lv_pmos. A wrong
+   name only warns, and write then fails with "no writable vector found". The bench
+   finds each unit's tail and pair devices by their nets (xuN_src, gN, fb, tail), so it
+   works on the extraction, whose devices are numbered.
+
+Residual of 0.02 to 0.03 LSB between model and transistors (bench agree)
+   With each unit's offset and tail error fed in, the model still differs from the
+   transistors by a smooth bow that changes sign from sample to sample. The summed
+   pair currents are off balance by about 2.5 % in those runs, which points to the
+   mismatch of the NMOS mirror, which the model leaves out as the lookup-table model of
+   the reference does (Jang et al., "Yield-Ensuring DAC-Embedded Opamp Design Based on
+   Accurate Behavioral Model Development", Section 2). This cause is likely but not
+   shown. The figure inl_diff_without_units_lsb prints the difference with no unit
+   errors fed in, for comparison.
+
+String-width fault worse than the review's estimate (fault string_width)
+   With every segment at the kit's minimum width and the same squares the segment
+   sigma is 1.75 % and the yield 0.6 %, against about 1.4 % and 3 % in review case R7.
+   The fit takes all three of the kit's terms and the contact heads, which the review's
+   estimate left out.
+
+
+Logic
+-----
+
+READY one clock cycle early (bench rtl)
+   READY rose 24 cycles after out_en, where the sequencer is meant to wait 25 (N2).
+   ready was decoded at count BoostCycles + ReadyCycles, but bias_en comes at count 1,
+   so out_en comes at BoostCycles + 1. The count now reaches READY at
+   BoostCycles + 1 + ReadyCycles. READY comes 0.1 us later (3.92 us at typical), far
+   inside the wake-up row. The saturating branch of the counter was dropped as well: once
+   ready is high it holds the gated clock high, so that branch never acted, and a
+   power-up count above the end still decodes to the end state.
+
+$isunknown wrong on a concatenation (Icarus 13, bench rtl)
+   It returned 1 for a concatenation of known values. The bench tests for unknowns
+   with (^value) === 1'bx.
+
+Forcing a kit flip-flop's delayed_D reset every flip-flop (Icarus 13, bench rtl)
+   Icarus joins the delayed nets of the cells' timing checks to the pin nets, so forcing
+   delayed_D forced the rstn port. The gate-level power-up test now clocks every bit to
+   1 through the pins, clears the zeros through the model's own reset inverter output
+   (int_fwire_r), and reads each Q back before it runs.
+
+Empty route report when the router ends clean (flow)
+   The detailed router writes an empty 5_route_drc.rpt when it finds nothing, so an
+   empty file can't be told from a report that was never written. The script believes
+   the count only where it agrees with the router's last DRT-0199 count in its log.
+
+No timing check on the OR clock gate (flow)
+   gclk = CLK | READY maps onto sg13g2_nand2b_1, and OpenSTA checks no clock gating on
+   it, even with set_clock_gating_check ("No paths found"). READY changes only after a
+   rising edge of the gated clock, while CLK is high, and has about 48 ns before CLK
+   falls, so the gate cannot clip a pulse. No STA check covers this.
+
+The routed netlist is not the simulated one (flow)
+   The stock flow adds about 63 port buffers and 3 clock buffers and resizes cells, so
+   the routed design has 263 cells against 177 after the flow's own synthesis. The
+   SPICE benches use the netlists of make logic, not the routed one.

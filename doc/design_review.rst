@@ -63,14 +63,18 @@ simulated; the last column names the run that now covers each case.
      - medium
      - Every sequencer output is decoded from the count, so every state runs
        forward to the one end state. PD must be high while VDD ramps.
-     - The logic bench (pending).
+     - Row logic_bench (bench rtl): all 256 power-up states of the eight flip-flops
+       with the reset released reach the end state, at RTL and gate level, with
+       READY never high while an enable is low. No failure in the CI run of f777959.
    * - R7
      - The planted string fault at half width moves the yield only to 94 to 98 %,
        within the sample spread of the 95 % limit.
      - medium
      - Plant segments at the kit's minimum rppd width with the same squares, and
        size the real segments with all three mismatch terms.
-     - The model and its planted fault (pending).
+     - Fault string_width against row inl_yield (bench model at slow). In the CI run
+       of f777959 the yield fell from 100 % to 0.6 %, with a segment sigma of 1.75 %
+       against 0.18 % as drawn.
    * - R8
      - READY comes from the sequencer on the switched rail. After an active period
        PD rises, VDDL collapses and READY floats while the user's logic reads it.

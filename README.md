@@ -25,12 +25,13 @@ OUT = V(tap s) + k/32 (V(tap s+1) - V(tap s)), k being the lower five code bits.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit a3c28d5 (16 minutes on 8
-cores). The unit-pair array is simulated as its
-capacitance extraction in every bench (extracted), every other analog block and the
-decoder as their SPICE schematics. In benches top and active the sequencer runs as
-its RTL and everything else as transistors (RTL plus extracted). The model is not
-built yet.
+Figures from `bash .ci/run` on a clean clone of commit f777959 (19 minutes on 8
+cores), in which both configurations end with SIGNOFF PASS. The unit-pair array is
+simulated as its capacitance extraction in every bench (extracted), every other analog
+block and the decoder as their SPICE schematics. In benches top and active the
+sequencer runs as its RTL and everything else as transistors (RTL plus extracted).
+Model figures come from the Python lookup-table model, fed from simulations at the
+same corner. The datasheet (`doc/datasheet.rst`) has the same table with its curves.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -38,27 +39,34 @@ built yet.
 | Same, configuration pairs, only the array drawn (LSB) | 0.5 | 0.014 | 0.022 | 0.011 | extracted | met |
 | 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.080 | | | extracted | met |
 | INL of codes 0 to 63 (LSB) | 0.5 | | 0.025 | 0.045 | extracted | met |
+| 10-bit INL yield within 1 LSB, 1000 samples (%) | 95 | | 100 | | model | met |
+| Model against transistors, highest segment, worst of 5 samples (LSB) | 0.1 | 0.020 | 0.031 | 0.015 | model and extracted | met |
 | Settling of the 0.15 to 0.45 V step (us) | 2 | 0.64 | 0.83 | 0.46 | RTL plus extracted | met |
 | Wake-up from PD release to 1 LSB (us) | 5 | 2.13 | 2.16 | 2.26 | RTL plus extracted | met |
 | INL at codes 256, 512, 768, 1008 after wake-up (LSB) | 0.5 | 0.068 | 0.053 | 0.114 | RTL plus extracted | met |
-| Output error when READY rises (LSB) | 1 | 0.005 | 0.005 | 0.005 | RTL plus extracted | met |
-| READY after release (us) | | 3.82 | 3.92 | 3.82 | RTL plus extracted | printed |
+| Output error when READY rises (LSB) | 1 | 0.0034 | 0.0035 | 0.0037 | RTL plus extracted | met |
+| READY after release (us) | | 3.92 | 4.02 | 3.92 | RTL plus extracted | printed |
 | Tail line at out_en, from its settled level (mV) | | -294 | -239 | -375 | RTL plus extracted | printed |
 | Phase margin, codes 0, 512, 1023 (deg) | 55 | 73.5 | 74.1 | 71.5 | extracted | met |
-| Unity-gain frequency (MHz) | | 1.91 | 1.60 | 2.33 | extracted | printed |
+| Unity-gain frequency at code 512 (MHz) | | 1.91 | 1.60 | 2.33 | extracted | printed |
 | Active VDD current at midscale (uA) | 100 | 35.5 | 24.3 | 53.8 | RTL plus extracted | met (row at typical) |
 | READY in power-down after an active period (% of VDD) | 10 | 1.7e-6 | 1.6e-7 | 5.7e-5 | RTL plus extracted | met |
-| READY after a second release (us) | 5 | 3.82 | 3.92 | 3.82 | RTL plus extracted | met |
+| READY after a second release (us) | 5 | 3.92 | 4.02 | 3.92 | RTL plus extracted | met |
 | Power-down VDD current (uA) | 1 | | | 0.107 | extracted | met |
 | Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic | met |
 | Midscale offset sigma, 30 samples at 1.14 V (mV) | 1.5 | 1.61 | | | extracted | missed (stretch, listed) |
 | Output noise, 1 kHz to 1 MHz (uV rms) | 150 | 50.5 | 49.1 | 51.6 | extracted, .noise | met (stretch) |
-| Yield, model agreement, logic bench and flow | | | | | | not built |
+| Logic testbench failures, RTL and gate level | 0 | 0 | | | RTL and Yosys netlist | met |
+| Worst setup slack after routing, flow's slow and fast corners, 5 % derate (ns) | 0 | 37.8 | | | stock flow | met |
+| Worst hold slack after routing, same (ns) | 0 | 0.124 | | | stock flow | met |
+| Routing violations | 0 | 0 | | | stock flow | met |
 
 Configuration pairs passes DRC (the kit's KLayout deck, zero errors), LVS and its
-row, with SIGNOFF PASS. Both planted faults of these parts were caught in that run:
-a Miller capacitor of 35.5 um square in place of 53.5 um fails the phase margin, and
-one unit's well tie left out of the layout script fails LVS.
+row. Every planted fault was caught in that run: a Miller capacitor of 35.5 um square
+in place of 53.5 um fails the phase margin, every string segment at the kit's minimum
+rppd width with the same squares drops the model's yield to 0.6 %, the segment-parity
+XOR left out of the decoder fails the logic testbench, and one unit's well tie left out
+of the layout script fails LVS.
 
 The wake boost pulls the tail gate line past its settled level, so the tails are still
 over-driven when out_en rises (the negative tail figures above). The line is back
@@ -69,7 +77,8 @@ figures show the overshoot harmless at every corner (`doc/design_notes.rst`).
 
 The machine needs ngspice (with its XSPICE code models and the Icarus bridge `ivlng`),
 Icarus Verilog, Yosys (with read_slang), Magic, netgen, KLayout with its Python module
-(in `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and
+(in `$PYTHON_EXE`), OpenROAD with OpenROAD-flow-scripts and its ihp-sg13g2 platform
+under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the sign-off command that judges this project. `signoff`
 is a tool the project needs, not part of it. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list of open
@@ -141,6 +150,46 @@ capacitance, and remeasures the fine-segment INL of the highest segment with the
 extracted and every other block as its schematic (row fine_inl_drawn). In
 `signoff/cruvia.toml` the array is also simulated as its extraction, in every bench.
 
+## Lookup-table model
+
+The INL yield over 1000 mismatch samples is too long a record for transistors, so the
+Python model in `model/` predicts it (bench model). At the corner it is run at, it
+simulates afresh, every time, through the sign-off's header and cell netlist:
+
+- one unit pair's differential current against its differential input (the unitpair
+  schematic, biased from the whole DAC's midscale operating point), at seven common
+  modes from 0.15 V to 0.45 V;
+- 300 unit pairs at each of three sizes with the kit's mismatch models, fitted to
+  Pelgrom's law for the unit offset and the tail error alpha;
+- 3000 rppd resistors at each of three sizes, fitted with the kit's sheet, width and
+  length terms after the contact heads are taken apart;
+- the .noise density of the whole DAC at midscale.
+
+Each sample shifts each unit's table by its offset and scales it by (1 + alpha), draws
+the 32 string segments with their mismatch behind the two 500 ohm sources, and solves
+every code for the output where the unit currents cancel. `yield.dat` holds each
+sample's largest INL, which the datasheet plots. The agreement bench (agree) draws one
+mismatch sample on transistors, sweeps the highest segment, reads each unit's offset
+and tail error from the device currents of the same run, and compares the model fed
+with them to the transistor INL. The NMOS mirror's mismatch is not in the model.
+
+## Logic testbench and flow
+
+`make tb` (bench rtl) runs self-checking Icarus testbenches of cruvia_decode and
+cruvia_seq, on the RTL and on the Yosys netlists with the kit's cell models: every
+code's tap and unit selects against the decode rule, the wake sequence and its cycle
+counts read from the RTL's parameters, the clock gating after READY, a reset test that
+fails on any unknown output, and all 256 power-up states of the sequencer's eight
+flip-flops with the reset released, each of which must reach the end state without
+READY ever rising while an enable is low. It prints the failures as one figure.
+
+`make flow` (bench flow) takes both modules, under a wrapper top, through the stock
+OpenROAD-flow-scripts flow of the ihp-sg13g2 platform: repair at the flow's slow and
+fast corners with a 5 % derate in the constraints, fill cells without decaps, and
+timing after routing one corner at a time. The flow's `make lvs` fails as installed and
+is not run. The flow adds port and clock buffers, so its routed netlist is not the one
+that the SPICE benches simulate.
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench once at the crossings that the
@@ -154,10 +203,13 @@ writes `doc/crossings.rst`. It is not part of CI.
 |---|---|
 | spice/ | one hand-written subcircuit a block; cruvia_core and cruvia only instantiate |
 | rtl/ | cruvia_decode and cruvia_seq in SystemVerilog |
-| logic/, scripts/ | synthesis onto sg13g2_stdcell, the netlist writer for ngspice, the layout picture and the crossing runs |
+| logic/, scripts/ | synthesis onto sg13g2_stdcell, the netlist writer for ngspice, the layout picture, the crossing runs, the logic bench runner and the datasheet plots |
 | layout/ | the Magic script that draws the unit-pair array |
 | benches/ | plain ngspice decks, one a figure group |
-| measure/ | linearity and settling measurements that the benches' post scripts run |
+| measure/ | linearity and settling measurements that the benches' post scripts run, and the transfer sweep in parts |
+| model/ | the lookup-table model and the agreement bench |
+| tb/ | self-checking Icarus testbenches of the logic |
+| flow/ | the stock OpenROAD flow script, its configuration and constraints |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design review, design notes and the datasheet |
 | tests/ | tests of the project's own code |
