@@ -271,8 +271,32 @@ def test_noise_short_of_the_band_fails():
 
 # simulation output
 
-def test_raw_file_reads():
-    vectors = spice.read_raw(CASES / "model_op.raw")
+# midscale operating point as ngspice writes it in ASCII
+OPERATING_POINT = [
+    ("v(vdd)", "1.140000000000000e+00"),
+    ("v(vrefp)", "4.465830442687967e-01"),
+    ("v(vrefn)", "1.534169739086166e-01"),
+    ("v(xcore.t0)", "1.540174281606091e-01"),
+    ("v(xcore.t32)", "4.457682094692335e-01"),
+    ("v(out)", "3.001731233319793e-01"),
+    ("v(xcore.tail)", "6.415859902885053e-01"),
+    ("v(xcore.x)", "2.876230574959728e-01"),
+    ("v(xcore.xpairs.mir)", "2.870573266116426e-01"),
+]
+
+
+def write_raw(path, points):
+    header = ["Title: cruvia model bench: midscale operating point and output noise", "Date: -",
+              "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(points)}", "No. Points: 1",
+              "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, (name, _) in enumerate(points)]
+    values = [f" 0\t{points[0][1]}"] + [f"\t{value}" for _, value in points[1:]]
+    path.write_text("\n".join(header + ["Values:"] + values) + "\n")
+    return path
+
+
+def test_raw_file_reads(tmp_path):
+    vectors = spice.read_raw(write_raw(tmp_path / "op.raw", OPERATING_POINT))
     assert vectors["v(xcore.tail)"][0] == pytest.approx(0.6415859903)
     point = bench.operating_point(vectors)
     assert point["string"] > 30e3
@@ -280,16 +304,17 @@ def test_raw_file_reads():
 
 
 def test_garbled_or_missing_raw_file_fails(tmp_path):
+    garbled = [(name, "0.28x7" if name == "v(out)" else value) for name, value in OPERATING_POINT]
     with pytest.raises(ModelError, match="not a number"):
-        spice.read_raw(CASES / "model_garbled.raw")
+        spice.read_raw(write_raw(tmp_path / "garbled.raw", garbled))
     with pytest.raises(ModelError, match="can't read"):
         spice.read_raw(tmp_path / "none.raw")
-    short = (CASES / "model_op.raw").read_text().rstrip().rsplit("\n", 1)[0]
+    short = write_raw(tmp_path / "op.raw", OPERATING_POINT).read_text().rstrip().rsplit("\n", 1)[0]
     (tmp_path / "short.raw").write_text(short + "\n")
     with pytest.raises(ModelError, match="values"):
         spice.read_raw(tmp_path / "short.raw")
     with pytest.raises(ModelError, match="no vector"):
-        spice.vector(spice.read_raw(CASES / "model_op.raw"), "v(nowhere)")
+        spice.vector(spice.read_raw(tmp_path / "op.raw"), "v(nowhere)")
 
 
 def test_failed_simulation_is_caught(tmp_path):
