@@ -8,7 +8,6 @@ import pytest
 from model import ModelError, agree, bench, dac, noise, pelgrom, spice, table
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 LSB = 0.3 / 1024
 
 

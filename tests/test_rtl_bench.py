@@ -90,8 +90,11 @@ def test_loader_covers_every_flop_and_skips_combinational_cells():
 
 
 def test_loader_refuses_a_latch():
+    netlist = (CASES / "rtl_seq_netlist.v").read_text()
+    latch = netlist.replace("sg13g2_dfrbp_1 \\q_reg[1] (", "sg13g2_dlhq_1 \\q_reg[1] (")
+    assert latch != netlist
     with pytest.raises(rtl_bench.BenchError, match="sg13g2_dlhq_1"):
-        rtl_bench.flop_loader((CASES / "rtl_latch_netlist.v").read_text())
+        rtl_bench.flop_loader(latch)
 
 
 def test_loader_refuses_a_netlist_without_flops():
