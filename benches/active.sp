@@ -6,7 +6,8 @@ Cruvia supply current at midscale after READY, then power-down and a second wake
 .option maxord=2
 
 * supply ramp with PD high, released at 0.5 us, back in power-down from 6 us to 8 us,
-* released again; code 512
+* released again; code 512 on both channels. ENB is high for the first wake and falls
+* at 7 us, inside the power-down, so the second wake runs with channel B parked.
 vpd_source pd_bench 0 pwl(0 0 0.3u {vdd} 0.5u {vdd} 0.501u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0)
 vclk_source clk_bench 0 pulse(0 {vdd} 0.32u 1n 1n 49n 100n)
 vcode0 codes0 0 0
@@ -20,7 +21,19 @@ vcode7 codes7 0 0
 vcode8 codes8 0 0
 vcode9 codes9 0 pwl(0 0 0.3u {vdd})
 
-.tran 2n 12.5u 0 20n uic
+venb_source enb_bench 0 pwl(0 0 0.3u {vdd} 7u {vdd} 7.001u 0)
+vcodeb0 codesb0 0 0
+vcodeb1 codesb1 0 0
+vcodeb2 codesb2 0 0
+vcodeb3 codesb3 0 0
+vcodeb4 codesb4 0 0
+vcodeb5 codesb5 0 0
+vcodeb6 codesb6 0 0
+vcodeb7 codesb7 0 0
+vcodeb8 codesb8 0 0
+vcodeb9 codesb9 0 pwl(0 0 0.3u {vdd})
+
+.tran 2n 13.5u 0 20n uic
 
 * current after READY
 .meas tran ready_at when v(ready)='vdd / 2' rise=1
@@ -34,4 +47,8 @@ vcode9 codes9 0 pwl(0 0 0.3u {vdd})
 * second wake
 .meas tran ready_again when v(ready)='vdd / 2' rise=2
 .meas tran rewake_ready_us param='(ready_again - 8u) * 1e6'
+
+* current after the second READY, channel B parked
+.meas tran ivdd_enb_low avg i(vsupply) from=12.5u to=13.5u
+.meas tran ivdd_enb_low_ua param='-ivdd_enb_low * 1e6'
 .end

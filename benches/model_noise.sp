@@ -11,7 +11,7 @@ rnoise_input noise_input 0 1k
 .control
 set filetype=ascii
 op
-write op.raw v(vrefp) v(vrefn) v(xcore.t0) v(xcore.t32) v(out) v(xcore.tail) v(xcore.x) v(xcore.xpairs.mir)
+write op.raw v(vrefp) v(vrefn) v(xcore.t0) v(xcore.t32) v(out) v(xcore.tail) v(xcore.xa.x) v(xcore.xa.xpairs.mir)
 noise v(line) vnoise_input dec 20 1k 1meg
 setplot noise1
 write density.raw onoise_spectrum

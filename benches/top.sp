@@ -1,7 +1,8 @@
 Cruvia whole macro woken from power-down by its sequencer, then stepped
 * Supply ramp with PD high, release at 0.5 us with code 0 and the line at 0 V; then
 * codes 1023 and 0 for 2.5 us each, and 256, 512, 768 and 1008 for 2 us each.
-* measure.top finds the edges from the recorded inputs.
+* measure.top finds the edges from the recorded inputs. Channel B is on and holds code 512
+* throughout.
 
 .include common/wake.spice
 
@@ -27,6 +28,19 @@ vcode6 codes6 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0 16.5u 0 16.501u {v
 vcode7 codes7 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0 16.5u 0 16.501u {vdd})
 vcode8 codes8 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0 10.5u 0 10.501u {vdd} 12.5u {vdd} 12.501u 0 14.5u 0 14.501u {vdd})
 vcode9 codes9 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0 12.5u 0 12.501u {vdd})
+
+* channel B on, code 512
+venb_source enb_bench 0 pwl(0 0 0.3u {vdd})
+vcodeb0 codesb0 0 0
+vcodeb1 codesb1 0 0
+vcodeb2 codesb2 0 0
+vcodeb3 codesb3 0 0
+vcodeb4 codesb4 0 0
+vcodeb5 codesb5 0 0
+vcodeb6 codesb6 0 0
+vcodeb7 codesb7 0 0
+vcodeb8 codesb8 0 0
+vcodeb9 codesb9 0 pwl(0 0 0.3u {vdd})
 
 * A maximum step of 5 ns gives the settling time within 1 ns of a 2 ns run; at 20 ns it
 * reads about 2 % short.

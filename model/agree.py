@@ -13,7 +13,8 @@ from .bench import unit_source
 
 FIRST_CODE = 992
 LAST_CODE = 1023
-PAIRS = "xcore.xpairs"
+CHANNEL = "xcore.xa"
+PAIRS = f"{CHANNEL}.xpairs"
 
 
 def unit_devices(netlist_text):
@@ -67,8 +68,8 @@ def _unit_of_gate(node):
 
 
 def control(units):
-    names = ["v(ncode)", "v(line)", "v(out)", "v(xcore.t31)", "v(xcore.t32)", "v(xcore.tail)", "v(xcore.x)",
-             f"v({PAIRS}.mir)", *(f"v(xcore.g{unit})" for unit in range(dac.UNITS))]
+    names = ["v(ncode)", "v(line)", "v(out)", "v(xcore.t31)", "v(xcore.t32)", "v(xcore.tail)", f"v({CHANNEL}.x)",
+             f"v({PAIRS}.mir)", *(f"v({CHANNEL}.g{unit})" for unit in range(dac.UNITS))]
     names += [f"@{device}[ids]" for unit in range(dac.UNITS) for role in "pnt" for device in units[unit][role]]
     return "\n".join([".control", "set filetype=ascii", spice.save_lines(names), "run", "write agree.raw", ".endc"])
 
@@ -84,7 +85,7 @@ def unit_errors(unit, vectors, units):
     alphas = np.empty_like(offsets)
     for j in range(dac.UNITS):
         current = {role: sum(np.abs(read(f"@{device}[ids]")) for device in units[j][role]) for role in "pnt"}
-        vid = read(f"v(xcore.g{j})") - out
+        vid = read(f"v({CHANNEL}.g{j})") - out
         share = (current["p"] - current["n"]) / (current["p"] + current["n"])
         for index, level in enumerate(out):
             offsets[index, j] = vid[index] - unit.input_for_share(share[index], level)
@@ -119,7 +120,7 @@ def main(argv=None):
         if list(codes) != list(range(FIRST_CODE, LAST_CODE + 1)):
             raise ModelError(f"the transistor sweep holds codes {codes[0]} to {codes[-1]}, not {FIRST_CODE} to {LAST_CODE}")
         middle = len(codes) // 2
-        bias = {"tail": spice.vector(vectors, "v(xcore.tail)")[middle], "x": spice.vector(vectors, "v(xcore.x)")[middle],
+        bias = {"tail": spice.vector(vectors, "v(xcore.tail)")[middle], "x": spice.vector(vectors, f"v({CHANNEL}.x)")[middle],
                 "mir": spice.vector(vectors, f"v({PAIRS}.mir)")[middle]}
 
         # unit table at the plain corner

@@ -64,7 +64,7 @@ def operating_point(vectors):
     current = (dac.VREFP - value("v(vrefp)")) / dac.SOURCE
     if current <= 0:
         raise ModelError("no current flows in the string at the operating point")
-    return {"tail": value("v(xcore.tail)"), "x": value("v(xcore.x)"), "mir": value("v(xcore.xpairs.mir)"),
+    return {"tail": value("v(xcore.tail)"), "x": value("v(xcore.xa.x)"), "mir": value("v(xcore.xa.xpairs.mir)"),
             "cm": value("v(out)"), "bottom": (value("v(xcore.t0)") - value("v(vrefn)")) / current,
             "top": (value("v(vrefp)") - value("v(xcore.t32)")) / current,
             "string": (value("v(xcore.t32)") - value("v(xcore.t0)")) / current}

@@ -1,5 +1,5 @@
-* Cruvia bias: beta multiplier, start-up, power-down clamps and output sinks
-.subckt bias vdd vss en boost pd pdb tail ib1 ib2
+* Cruvia bias: beta multiplier, start-up, power-down clamps and output sinks of both channels
+.subckt bias vdd vss en boost pd pdb bpdb tail ib1 ib2 tailb ib1b ib2b
 
 * run = en and not pd
 xpena runb en vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ L=0.3 cuts off-state leakage 8x
@@ -79,7 +79,50 @@ xni2d ib2m nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.
 xnbsw tail boostg boostm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, about 1 kohm
 xnb boostm nbias vss vss sg13_lv_nmos w=40u l=4u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u $ 40 unit fingers, 7.3 uA extra at slow with the tail line near 0.47 V
 
+* channel B: run and boost gates take bpdb, which is low in power-down and while ENB is low
+xpenab brunb en vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the run gate
+xpenbb brunb bpdb vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same
+xnenab brunb en brunn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same
+xnenbb brunn bpdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ off while parked, so a floating en draws nothing
+xprunb brun brunb vdd vdd sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the run gate
+xnrunb brun brunb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same
+xpbsab bboostb boost vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the boost gate
+xpbsbb bboostb bpdb vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same
+xnbsab bboostb boost bboostn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same
+xnbsbb bboostn bpdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same
+xpbsib bboostg bboostb vdd vdd sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same
+xnbsib bboostg bboostb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same
+xpctb tailb brun vdd vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xpct
+
+* channel B tail sink, as channel A's
+xntswb tailb brun tailbm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xnt1b tailbm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xnt2b tailbm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xnt3b tailbm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xnt4b tailbm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+
+* channel B ib1 sink
+xn1swb ib1b brun ib1bm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xni1ab ib1bm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xni1bb ib1bm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xni1cb ib1bm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xni1db ib1bm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+
+* channel B ib2 sink
+xn2swb ib2b brun ib2bm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xni2ab ib2bm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xni2bb ib2bm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xni2cb ib2bm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xni2db ib2bm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+
+* channel B wake boost
+xnbswb tailb bboostg bboostm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch
+xnbb bboostm nbias vss vss sg13_lv_nmos w=40u l=4u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u $ as channel A's
+
 ctail tail vss 50f $ wire estimate
 cib1 ib1 vss 30f $ wire estimate
 cib2 ib2 vss 30f $ wire estimate
+ctailb tailb vss 50f $ wire estimate
+cib1b ib1b vss 30f $ wire estimate
+cib2b ib2b vss 30f $ wire estimate
 .ends

@@ -1,5 +1,5 @@
-* Cruvia power control: PD buffers, logic rail header, logic reset and READY driver
-.subckt pwrctl vdd vss pdin pd pdb vddl rstn readyl ready
+* Cruvia power control: PD buffers, channel B enable, logic rail header, logic reset and READY driver
+.subckt pwrctl vdd vss pdin enb pd pdb bpd bpdb vddl rstn readyl ready
 
 * PD input buffers
 xpia pdn pdin vdd vdd sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ L=0.3 cuts PMOS off-state leakage 8x
@@ -14,6 +14,20 @@ xppb pdb pdp vdd vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xnpb pdb pdp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.65 pF in 1 ns
 cpd pd vss 150f $ wire estimate
 cpdb pdb vss 150f $ wire estimate
+
+* channel B's pd and pdb: bpdb = enb and pdb
+* The pdb device at the foot of the NAND is off in power-down, so a floating ENB
+* draws nothing there.
+xpea benb enb vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ L=0.3 for leakage
+xpeb benb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same
+xnea benb enb benm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum L leaks least for NMOS
+xneb benm pdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same
+xpbb bpdb benb vdd vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xppb
+xnbb bpdb benb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnpb
+xpbd bpd bpdb vdd vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xppb
+xnbd bpd bpdb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnpd
+cbpd bpd vss 150f $ wire estimate
+cbpdb bpdb vss 150f $ wire estimate
 
 * logic rail header
 * Two stacked PMOS of 0.3 um give the least leakage for their on-resistance

@@ -279,8 +279,8 @@ OPERATING_POINT = [
     ("v(xcore.t32)", "4.457682094692335e-01"),
     ("v(out)", "3.001731233319793e-01"),
     ("v(xcore.tail)", "6.415859902885053e-01"),
-    ("v(xcore.x)", "2.876230574959728e-01"),
-    ("v(xcore.xpairs.mir)", "2.870573266116426e-01"),
+    ("v(xcore.xa.x)", "2.876230574959728e-01"),
+    ("v(xcore.xa.xpairs.mir)", "2.870573266116426e-01"),
 ]
 
 
@@ -389,9 +389,9 @@ def extracted_pairs(drop=None, swap=False):
 @pytest.mark.parametrize("swap", [False, True])
 def test_extracted_units_are_found_by_their_nets(swap):
     units = agree.unit_devices(extracted_pairs(swap=swap))
-    assert units[0] == {"t": ["n.xcore.xpairs.x0.nsg13_lv_pmos"], "p": ["n.xcore.xpairs.x1.nsg13_lv_pmos"],
-                        "n": ["n.xcore.xpairs.x2.nsg13_lv_pmos"]}
-    assert units[31]["n"] == ["n.xcore.xpairs.x95.nsg13_lv_pmos"]
+    assert units[0] == {"t": ["n.xcore.xa.xpairs.x0.nsg13_lv_pmos"], "p": ["n.xcore.xa.xpairs.x1.nsg13_lv_pmos"],
+                        "n": ["n.xcore.xa.xpairs.x2.nsg13_lv_pmos"]}
+    assert units[31]["n"] == ["n.xcore.xa.xpairs.x95.nsg13_lv_pmos"]
 
 
 def test_a_unit_without_its_tail_fails():
@@ -402,8 +402,8 @@ def test_a_unit_without_its_tail_fails():
 def test_schematic_units_are_found():
     text = (ROOT / "spice" / "pairs.spice").read_text() + (ROOT / "spice" / "unitpair.spice").read_text()
     units = agree.unit_devices(text)
-    assert units[3]["p"] == ["n.xcore.xpairs.xu3.xmp.nsg13_lv_pmos"]
-    assert units[3]["t"] == ["n.xcore.xpairs.xu3.xmt.nsg13_lv_pmos"]
+    assert units[3]["p"] == ["n.xcore.xa.xpairs.xu3.xmp.nsg13_lv_pmos"]
+    assert units[3]["t"] == ["n.xcore.xa.xpairs.xu3.xmt.nsg13_lv_pmos"]
 
 
 def test_unit_errors_come_back_from_device_currents():
@@ -417,7 +417,7 @@ def test_unit_errors_come_back_from_device_currents():
     vectors = {"v(out)": out}
     for j in range(32):
         gate = np.where(j < count, high, low)
-        vectors[f"v(xcore.g{j})"] = gate
+        vectors[f"v(xcore.xa.g{j})"] = gate
         tail = 125e-9 * (1 + alphas[j])
         delta = -tail * np.tanh((gate - out - offsets[j]) / 0.04)
         vectors[f"@p{j}[ids]"], vectors[f"@n{j}[ids]"] = (tail + delta) / 2, -(tail - delta) / 2

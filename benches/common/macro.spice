@@ -1,5 +1,6 @@
 * Whole-macro harness: supply, references, clock, the macro and its load
-* The including deck drives pd_bench and the code sources codes0 to codes9.
+* The including deck drives pd_bench, enb_bench and the code sources codes0 to codes9 and
+* codesb0 to codesb9.
 * The supply ramps from 0 V and the transient starts with uic, because the operating
 * point of the macro in power-down fails at the slow process corners.
 
@@ -15,7 +16,9 @@ crefn vrefn 0 1p
 vclk_source clk_bench 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
 .include pins.spice
 
-xdut vdd 0 vrefp vrefn out code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 clk pd ready cruvia
+xdut vdd 0 vrefp vrefn out outb code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 codeb8 codeb9 clk pd enb ready cruvia
 
 .include ../../spice/cruvia.spice
 .include ../../spice/cruvia_core.spice
+.include ../../spice/cruvia_channel.spice
