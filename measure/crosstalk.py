@@ -1,0 +1,132 @@
+"""Bench crosstalk: one channel steps 0 to 1023 and back while the other holds a code.
+
+Six runs side by side, channel A or B moving and the other holding 16, 512 or 1008. The
+held line's deviation is taken from its mean over the 100 ns before each edge of the
+step; the moving line's settling is taken as in bench top."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from . import linearity, parallel, print_figures, settling, wrdata
+
+LSB = linearity.NOMINAL_LSB
+HELD_CODES = (16, 512, 1008)
+CASES = [(moving, held) for moving in "ab" for held in HELD_CODES]
+CASE_LINE = re.compile(r"(?m)^\.param a_moves=[01] held=\d+[ \t]*$")
+BEFORE = 100e-9
+TAPS = ("vt0", "vt16", "vt31", "vt32")
+
+
+class CrosstalkError(Exception):
+    pass
+
+
+def case_name(moving, held):
+    return f"{moving}_moves_{'b' if moving == 'a' else 'a'}{held}"
+
+
+def step_edges(times, step):
+    """The rising and the falling edge of the step, at half its height."""
+    rise = settling.crossing(times, step, 0.5, rising=True)
+    fall = settling.crossing(times, step, 0.5, rising=False, after=rise)
+    return [rise, fall]
+
+
+def deviation(times, values, edge, stop):
+    """(signed peak, recovery time) of values after edge against their mean over BEFORE ahead of it.
+
+    The recovery time runs from the edge to the last crossing out of a band of one LSB; it is
+    zero where the values never leave the band. Values still outside at stop are an error."""
+    before = [value for time, value in zip(times, values) if edge - BEFORE <= time < edge]
+    if len(before) < 2:
+        raise CrosstalkError(f"fewer than two samples in the {BEFORE * 1e9:g} ns before the edge at {edge:g} s")
+    reference = sum(before) / len(before)
+    window = [(time, value - reference) for time, value in zip(times, values) if edge <= time <= stop]
+    if len(window) < 2:
+        raise CrosstalkError(f"fewer than two samples between {edge:g} and {stop:g} s")
+    peak = max((change for _, change in window), key=abs)
+    if abs(window[-1][1]) > LSB:
+        raise CrosstalkError(f"the held line is still {window[-1][1] / LSB:.2f} LSB off at {stop:g} s")
+    last_out = max((index for index, (_, change) in enumerate(window) if abs(change) > LSB), default=None)
+    if last_out is None:
+        return peak, 0.0
+    (t0, c0), (t1, c1) = window[last_out], window[last_out + 1]
+    band = LSB if c0 > 0 else -LSB
+    return peak, t0 + (band - c0) / (c1 - c0) * (t1 - t0) - edge
+
+
+def tap_area(times, values, edge, stop):
+    """Area of a tap's excursion from its level before the edge, V s."""
+    before = [value for time, value in zip(times, values) if edge - BEFORE <= time < edge]
+    if not before:
+        raise CrosstalkError(f"no sample in the {BEFORE * 1e9:g} ns before the edge at {edge:g} s")
+    reference = sum(before) / len(before)
+    window = [(time, abs(value - reference)) for time, value in zip(times, values) if edge <= time <= stop]
+    return sum((t1 - t0) * (a0 + a1) / 2 for (t0, a0), (t1, a1) in zip(window, window[1:]))
+
+
+def case_figures(table, moving):
+    """Worst deviation (LSB, signed), recovery (s), settling of the moving line (s) and tap area (V s) of one run."""
+    column = lambda name: wrdata.column(table, name)
+    times = column("time")
+    moving_line = column("vline" if moving == "a" else "vlineb")
+    held_line = column("vlineb" if moving == "a" else "vline")
+    edges = step_edges(times, column("vstep"))
+    stops = edges[1:] + [times[-1]]
+    peaks, recoveries, settles, areas = [], [], [], []
+    for edge, stop in zip(edges, stops):
+        peak, recovery = deviation(times, held_line, edge, stop)
+        peaks.append(peak / LSB)
+        recoveries.append(recovery)
+        settles.append(settling.settle_time(times, moving_line, edge, stop, LSB))
+        areas += [tap_area(times, column(tap), edge, stop) for tap in TAPS]
+    return {"peak": max(peaks, key=abs), "recovery": max(recoveries), "settle": max(settles), "area": max(areas)}
+
+
+def figures(results):
+    """Bench figures from {(moving, held): case figures}; every case must be there."""
+    missing = [case for case in CASES if case not in results]
+    if missing:
+        raise CrosstalkError(f"no result for {', '.join(case_name(*case) for case in missing)}")
+    found = {
+        "xtalk_lsb": max(abs(result["peak"]) for result in results.values()),
+        "xtalk_recover_us": max(result["recovery"] for result in results.values()) * 1e6,
+        "settle_a_us": max(result["settle"] for (moving, _), result in results.items() if moving == "a") * 1e6,
+        "settle_b_us": max(result["settle"] for (moving, _), result in results.items() if moving == "b") * 1e6,
+        "tap_area_mvns": max(result["area"] for result in results.values()) * 1e12,
+    }
+    for (moving, held), result in sorted(results.items()):
+        found[f"xtalk_{case_name(moving, held)}_lsb"] = result["peak"]
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.crosstalk", description=__doc__)
+    parser.add_argument("deck", type=Path, help="crosstalk deck with a line .param a_moves=N held=M")
+    parser.add_argument("--jobs", type=int, default=len(CASES), help="runs side by side, one ngspice each")
+    parser.add_argument("--out", type=Path, help="folder of the runs (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        header, netlist = (parallel.needed(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        out = args.out or Path(parallel.needed("SIGNOFF_DIR"))
+        jobs = []
+        for moving, held in CASES:
+            text = parallel.variant(args.deck, CASE_LINE, f".param a_moves={int(moving == 'a')} held={held}",
+                                    header, netlist, case_name(moving, held).replace("_", " "))
+            jobs.append((out / case_name(moving, held), text, ["crosstalk.dat"]))
+        runs = parallel.run(jobs, args.jobs)
+        failed = [f"{folder.name}: {problem}" for folder, problem in runs if problem]
+        if failed:
+            raise CrosstalkError("; ".join(failed))
+        results = {case: case_figures(wrdata.read(folder / "crosstalk.dat"), case[0]) for case, (folder, _) in zip(CASES, runs)}
+        print_figures(figures(results))
+    except (CrosstalkError, parallel.RunError, settling.SettlingError, wrdata.DataError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
