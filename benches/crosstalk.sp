@@ -41,8 +41,10 @@ bcodeb7 codesb7 0 v = vdd * ((1 - a_moves) * v(step) + a_moves * held7)
 bcodeb8 codesb8 0 v = vdd * ((1 - a_moves) * v(step) + a_moves * held8)
 bcodeb9 codesb9 0 v = vdd * ((1 - a_moves) * v(step) + a_moves * held9)
 
+* A maximum step of 5 ns takes half the time of 2 ns and read the bare structure's worst
+* peak 0.5 % higher (4.52 against 4.50 LSB at typical).
 .option maxord=2
-.tran 2n 4.2u 0 2n
+.tran 2n 4.2u 0 5n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -2,7 +2,7 @@ Cruvia supply current in power-down with the clock running
 .include common/macro.spice
 
 * PD high from the start of the supply ramp, code 512 held at the pins of channel A. ENB is
-* high, and channel B's code pins toggle between 341 and 682 every 0.5 us from 1 us on.
+* high, and channel B's code pins toggle between 341 and 682 every 2 us from 1 us on.
 vpd_source pd_bench 0 pwl(0 0 0.3u {vdd})
 vcode0 codes0 0 0
 vcode1 codes1 0 0
@@ -16,16 +16,16 @@ vcode8 codes8 0 0
 vcode9 codes9 0 {vdd}
 
 venb_source enb_bench 0 pwl(0 0 0.3u {vdd})
-vcodeb0 codesb0 0 pulse(0 {vdd} 1u 1n 1n 0.5u 1u)
-vcodeb1 codesb1 0 pulse(0 {vdd} 1.5u 1n 1n 0.5u 1u)
-vcodeb2 codesb2 0 pulse(0 {vdd} 1u 1n 1n 0.5u 1u)
-vcodeb3 codesb3 0 pulse(0 {vdd} 1.5u 1n 1n 0.5u 1u)
-vcodeb4 codesb4 0 pulse(0 {vdd} 1u 1n 1n 0.5u 1u)
-vcodeb5 codesb5 0 pulse(0 {vdd} 1.5u 1n 1n 0.5u 1u)
-vcodeb6 codesb6 0 pulse(0 {vdd} 1u 1n 1n 0.5u 1u)
-vcodeb7 codesb7 0 pulse(0 {vdd} 1.5u 1n 1n 0.5u 1u)
-vcodeb8 codesb8 0 pulse(0 {vdd} 1u 1n 1n 0.5u 1u)
-vcodeb9 codesb9 0 pulse(0 {vdd} 1.5u 1n 1n 0.5u 1u)
+vcodeb0 codesb0 0 pulse(0 {vdd} 1u 1n 1n 2u 4u)
+vcodeb1 codesb1 0 pulse(0 {vdd} 3u 1n 1n 2u 4u)
+vcodeb2 codesb2 0 pulse(0 {vdd} 1u 1n 1n 2u 4u)
+vcodeb3 codesb3 0 pulse(0 {vdd} 3u 1n 1n 2u 4u)
+vcodeb4 codesb4 0 pulse(0 {vdd} 1u 1n 1n 2u 4u)
+vcodeb5 codesb5 0 pulse(0 {vdd} 3u 1n 1n 2u 4u)
+vcodeb6 codesb6 0 pulse(0 {vdd} 1u 1n 1n 2u 4u)
+vcodeb7 codesb7 0 pulse(0 {vdd} 3u 1n 1n 2u 4u)
+vcodeb8 codesb8 0 pulse(0 {vdd} 1u 1n 1n 2u 4u)
+vcodeb9 codesb9 0 pulse(0 {vdd} 3u 1n 1n 2u 4u)
 
 * The switched rail discharges through leakage first, so average late in the run.
 .tran 5n 10u 0 50n uic

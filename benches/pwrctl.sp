@@ -61,7 +61,9 @@ xi20 n20 n19 vddl vss sg13g2_inv_1
 .option trtol=1 abstol=1e-10
 
 vdd vdd 0 {vdd}
-xpwrctl vdd 0 pdin pd pdb vddl rstn readyl ready pwrctl
+xpwrctl vdd 0 pdin enb pd pdb bpd bpdb vddl rstn readyl ready pwrctl
+cbpdload bpd 0 0.5p
+cbpdbload bpdb 0 0.5p
 xlogic vddl 0 clk rstn logicload
 
 * block clamps, pin load
@@ -73,6 +75,11 @@ creadyload ready 0 0.5p
 vpdin pdin0 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0 1.6u 0 1.601u {vdd})
 rpdin pdin0 pdin 1k
 cpdin pdin 0 50f
+
+* ENB pin, channel B on
+venb enb0 0 {vdd}
+renb enb0 enb 1k
+cenb enb 0 50f
 
 * clock, running throughout
 vclk clk0 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)

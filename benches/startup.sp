@@ -3,9 +3,15 @@
 * bias with stand-ins for its loads
 * The tail diode stands for the amplifier's (eight unit tails), the 5 pF for
 * the 32 tail gates. ib2 sees two stacked diodes, like a Monticelli bias branch,
-* so its sink is checked at low headroom as well.
+* so its sink is checked at low headroom as well. Channel B is on, with the same loads
+* straight on vdd; only channel A's currents are measured.
 .subckt biasload vdd vss en boost pd pdb tailsrc ib1src ib2src
-xbias vdd vss en boost pd pdb tail ib1 ib2 bias
+xbias vdd vss en boost pd pdb pdb tail ib1 ib2 tailb ib1b ib2b bias
+xdtailb tailb tailb vdd vdd sg13_lv_pmos w=16u l=7u ng=8 as=3.64p ad=3.04p ps=37.6u pd=30.1u
+ctailb tailb vdd 5p
+xdib1b ib1b ib1b vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdib2ab ib2b ib2b ib2bx ib2bx sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdib2bb ib2bx ib2bx vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdtail tail tail tailsrc vdd sg13_lv_pmos w=16u l=7u ng=8 as=3.64p ad=3.04p ps=37.6u pd=30.1u
 ctail tail vdd 5p
 xdib1 ib1 ib1 ib1src vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

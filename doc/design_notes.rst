@@ -243,6 +243,41 @@ Transfer sweep takes about 36 minutes in CI (bench transfer, typical)
    16 minutes.
 
 
+Second channel
+--------------
+
+Channel with no supply in every bench (benches loop and crosstalk, typical)
+   With cruvia_channel's vdd and vss at the end of its port list, every device in the
+   channel saw 0 V for its supply, the loop bench found no crossover and the crosstalk
+   deck settled with the output at 0 V. ngspice's listing showed the nodes as
+   xcore.{vdd}: near the end of a long instance line two levels down, its parameter
+   substitution takes a node named like the parameter vdd for the parameter. A short
+   deck with 108 ports and a .param vdd reproduced it, and moving vdd and vss to the
+   front of the port list cured it. cruvia_channel now takes them first.
+
+Code pins at -19 V (bench crosstalk, typical)
+   The deck first wrote each held code bit as an expression in braces inside a B-source
+   (v = vdd * (... + (1 - a_moves) * {floor(held / 1) - 2 * floor(held / 2)})). ngspice
+   put the two floor terms into the expression without their parentheses, so bit 0 came
+   out as -16 and the decoder saw -19.2 V on a pin. The bits are now .param lines that
+   the B-sources name.
+
+Crosstalk of the bare structure (bench crosstalk, typical)
+   With the two channels on one string and no precharge, the held line moved -4.50 LSB
+   with the other channel at 1008, -1.72 LSB at 512 and +2.68 LSB at 16, the same in
+   both directions, and was back within 1 LSB 0.136 us after the edge. The largest
+   excursion area at taps 0, 16, 31 and 32 was 237 mV ns, against the plan's budget of
+   25 mV ns. Each channel settled its own step in 0.640 us. This agrees with the review's
+   probe (-4.4, -1.7 and +2.8 LSB) and is the starting point of the precharge below.
+
+Power-down bench 2.4 times slower with channel B (bench pd, fast)
+   Bench pd took 16 to 18 minutes on one thread with channel B in it, against 6.8 minutes
+   before, and bench top 14 minutes at typical against about 6. Toggling B's code pins
+   every 0.5 us or every 2 us made no difference (18 and 16 minutes on a loaded
+   machine), so the cost is the second channel's devices and its decoder, which double
+   the matrix.
+
+
 Model
 -----
 

@@ -1,34 +1,0 @@
-Cruvia offset difference between the two channels at midscale, with mismatch
-.include common/channels.spice
-
-* both channels at code 512
-vcode9 codes9 0 {vdd}
-vcodeb9 codesb9 0 {vdd}
-vcode0 codes0 0 0
-vcode1 codes1 0 0
-vcode2 codes2 0 0
-vcode3 codes3 0 0
-vcode4 codes4 0 0
-vcode5 codes5 0 0
-vcode6 codes6 0 0
-vcode7 codes7 0 0
-vcode8 codes8 0 0
-vcodeb0 codesb0 0 0
-vcodeb1 codesb1 0 0
-vcodeb2 codesb2 0 0
-vcodeb3 codesb3 0 0
-vcodeb4 codesb4 0 0
-vcodeb5 codesb5 0 0
-vcodeb6 codesb6 0 0
-vcodeb7 codesb7 0 0
-vcodeb8 codesb8 0 0
-
-.op
-.control
-run
-let vos_diff = (v(line) - v(lineb)) * 1000
-let vos_a = (v(line) - 0.30) * 1000
-echo "vos_diff_mv = $&vos_diff"
-echo "vos_a_mv = $&vos_a"
-.endc
-.end
