@@ -73,10 +73,11 @@ device pairs_pfet pmos {w 4 l 2 nf 2 guard 1 conn_gates 0 topc 1 botc 0 set_y_to
 # Tail: drain left, source right, gate contact below, n-well ring to vdd
 device pairs_tail pmos {w 1.6 l 9 nf 1 guard 1 topc 0 botc 1 set_y_to_guard 0.40}
 
-# Mirror load: fingers xmm0 xmm1 xmm1 xmm0 (ABBA) on the diffusions mir vss x vss mir,
-# gates joined on metal1
-device pairs_nfet nmos {w 5 l 1.5 nf 4 guard 0 conn_gates 1 topc 1 botc 0 viagate 0}
-device pairs_ndummy nmos {w 5 l 1.5 nf 1 guard 0 topc 1 botc 0 viagate 0}
+# Mirror load: fingers xmm0 xmm1 xmm1 xmm0 twice (ABBAABBA) on the diffusions
+# mir vss x vss mir vss x vss mir, gates joined on metal1
+set mirror_finger 6.0
+device pairs_nfet nmos [list w $mirror_finger l 1.5 nf 8 guard 0 conn_gates 1 topc 1 botc 0 viagate 0]
+device pairs_ndummy nmos [list w $mirror_finger l 1.5 nf 1 guard 0 topc 1 botc 0 viagate 0]
 
 # Unit: pair over its tail, source to tail drain, tail ring to vdd.
 # The pair's own well tie is drawn in the top cell.
@@ -110,18 +111,21 @@ rect metal2 -4.79 -1.07 -4.30 -0.6
 rect metal2 4.54 0.8 4.84 1.625
 via 1 4.69 1.475
 
-# Mirror load with a dummy on each side and a substrate ring
+# Mirror load with a dummy on each side and a substrate ring. The three mir
+# diffusions join the gate line, and each dummy gate joins its own vss diffusion.
 load pairs_load
 place pairs_nfet 0 0
-place pairs_ndummy -5.3 0
-place pairs_ndummy 5.3 0
-rect metal1 -3.91 2.30 -3.61 2.73
-rect metal1 3.61 2.30 3.91 2.73
-rect metal1 -4.91 2.30 -4.21 2.75
-rect metal1 5.69 2.30 6.39 2.75
+place pairs_ndummy -9.06 0
+place pairs_ndummy 9.06 0
+set strap_y [expr {$mirror_finger / 2.0 - 0.2}]
+foreach x {-7.52 0 7.52} {
+    rect metal1 [expr {$x - 0.15}] $strap_y [expr {$x + 0.15}] [expr {$strap_y + 0.43}]
+}
+rect metal1 -8.67 $strap_y -7.97 [expr {$strap_y + 0.45}]
+rect metal1 9.45 $strap_y 10.15 [expr {$strap_y + 0.45}]
 box values 0 0 0 0
 set ring [dict merge $sg13g2::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
-sg13g2::guard_ring 13.9 6.9 $ring
+sg13g2::guard_ring 21.42 [expr {$mirror_finger + 1.9}] $ring
 
 # Top cell
 load pairs
@@ -182,15 +186,15 @@ rect metal3 -5.0 [expr {$diode_y - 1.075}] [expr {$width + 5.0}] [expr {$diode_y
 rect metal3 -5.0 [expr {$diode_y - 0.05}] [expr {$width + 5.0}] [expr {$diode_y + 0.25}]
 
 # Mirror load below the diodes: buses mir, x and vss, ring tied to vss
-set load_y [expr {$diode_y - 6.4}]
+set load_y [expr {$diode_y - $mirror_finger / 2.0 - 3.9}]
 place pairs_load $centre_x $load_y
-rect metal3 [expr {$centre_x - 3.91}] [expr {$load_y + 1.35}] [expr {$centre_x + 3.91}] [expr {$load_y + 1.65}]
-foreach dx {-3.76 3.76} { via 2 [expr {$centre_x + $dx}] [expr {$load_y + 1.5}] }
-rect metal3 [expr {$centre_x - 1.75}] [expr {$load_y + 0.35}] [expr {$centre_x + 0.15}] [expr {$load_y + 0.65}]
-via 2 $centre_x [expr {$load_y + 0.5}]
-rect metal3 [expr {$centre_x - 7.1}] [expr {$load_y - 0.65}] [expr {$centre_x + 7.1}] [expr {$load_y - 0.35}]
-foreach dx {-6.24 -4.36 -1.88 1.88 4.36 6.24} { via 2 [expr {$centre_x + $dx}] [expr {$load_y - 0.5}] }
-foreach dx {-6.95 6.95} {
+rect metal3 [expr {$centre_x - 7.67}] [expr {$load_y + 1.35}] [expr {$centre_x + 7.67}] [expr {$load_y + 1.65}]
+foreach dx {-7.52 0 7.52} { via 2 [expr {$centre_x + $dx}] [expr {$load_y + 1.5}] }
+rect metal3 [expr {$centre_x - 3.91}] [expr {$load_y + 0.35}] [expr {$centre_x + 3.91}] [expr {$load_y + 0.65}]
+foreach dx {-3.76 3.76} { via 2 [expr {$centre_x + $dx}] [expr {$load_y + 0.5}] }
+rect metal3 [expr {$centre_x - 10.86}] [expr {$load_y - 0.65}] [expr {$centre_x + 10.86}] [expr {$load_y - 0.35}]
+foreach dx {-10.0 -8.12 -5.64 -1.88 1.88 5.64 8.12 10.0} { via 2 [expr {$centre_x + $dx}] [expr {$load_y - 0.5}] }
+foreach dx {-10.71 10.71} {
     set x [expr {$centre_x + $dx}]
     set y [expr {$load_y - 0.5}]
     rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]

@@ -46,9 +46,13 @@ xmd5 tail tail vdd vdd sg13_lv_pmos w=1.6u l=9u as=0.544p ad=0.544p ps=3.88u pd=
 xmd6 tail tail vdd vdd sg13_lv_pmos w=1.6u l=9u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xmd7 tail tail vdd vdd sg13_lv_pmos w=1.6u l=9u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
-* mirror load, two output fingers each so that mir and x sit at the output nmos gate voltage;
-* weak inversion at 2 uA, 15 um^2, pole near 50 MHz
-xmm0 mir mir vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u
-xmm1 x mir vss vss sg13_lv_nmos w=10u l=1.5u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u
+* mirror load, 36 um^2 a device because its mismatch sets most of the channel offset.
+* The length is the output nmos's, so that both track over corners. The area goes into
+* width, which keeps it in weak inversion at 2 uA, where the gate capacitance grows less
+* than the area: the pole at mir is near 25 MHz extracted at typical and 21 MHz at fast.
+* At the lower current density mir sits up to 60 mV below x, which adds about 3 mV of
+* systematic offset at fast. Four fingers each for ABBAABBA.
+xmm0 mir mir vss vss sg13_lv_nmos w=24u l=1.5u ng=4 as=4.56p ad=6.36p ps=25.52u pd=38.12u
+xmm1 x mir vss vss sg13_lv_nmos w=24u l=1.5u ng=4 as=4.56p ad=4.56p ps=25.52u pd=25.52u
 
 .ends pairs
