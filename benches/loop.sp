@@ -7,6 +7,10 @@ vcode ncode 0 0
 vinject fb out dc 0 ac 1
 
 .control
+* Each code's operating point comes from a 6 us transient with the supplies ramped over
+* 2 us. Newton from the previous code's solution has landed in a wrong state, and gmin and
+* source stepping from scratch fail at the slow corner.
+optran 0 0 0 10n 6u 2u
 save v(out) v(fb)
 foreach code 0 512 1023
   alter vcode dc = $code

@@ -222,8 +222,8 @@ Offset sigma 1.61 mV with the array extracted (bench offset, typical at 1.14 V)
    renumbers every device, so the same seeds draw different values. Another draw of 30
    samples on the extraction (seed 2) gave 1.21 mV. A sigma taken from 30 samples is
    only known to about 13 %, and these three figures lie within that spread of each
-   other around the 1.5 mV limit. The row is a stretch row, so it is printed and listed
-   as open, with no design change tried yet.
+   other around the 1.5 mV limit. The mirror was enlarged later for this row and for
+   the offset difference of the two channels (section Second channel).
 
 Transfer sweep takes about 36 minutes in CI (bench transfer, typical)
    In the CI run of the drawn array the 1024-code sweep took about 36 minutes, and the
@@ -269,6 +269,28 @@ Crosstalk of the bare structure (bench crosstalk, typical)
    excursion area at taps 0, 16, 31 and 32 was 237 mV ns, against the plan's budget of
    25 mV ns. Each channel settled its own step in 0.640 us. This agrees with the review's
    probe (-4.4, -1.7 and +2.8 LSB) and is the starting point of the precharge below.
+
+Mirror enlarged for the offset rows (bench offset, typical at 1.14 V)
+   The mirror load (10/1.5 ng=2, 15 um^2 a device) held most of the offset. It is now
+   24/1.5 with four fingers a side (36 um^2), drawn ABBAABBA between dummy fingers, and
+   the row's 30 samples gave 1.04 mV on the one-channel harness with the array
+   extracted. The length stays the output NMOS's, so the two track over corners, and the
+   area went into width, where the gate capacitance grows less than the area in weak
+   inversion. Phase margin moved to 72.7, 73.4 and 70.9 degrees at typical, slow and
+   fast (worst code 512 each), and the fine INL of the drawn array to 0.026 and 0.027 LSB
+   at typical and fast.
+
+Systematic offset after the larger mirror (bench amp_dc, fast)
+   At the lower current density the mirror diode sits up to 60 mV below x, which the
+   output stage holds at its own gate voltage, so the midscale offset with no mismatch
+   rose from 1.0 to 4.0 mV at fast. No row judges the absolute offset, and the
+   difference between the channels cancels it, but the datasheet gives it.
+
+Mirror pole below the planned 40 MHz (AC current into mir, x held)
+   Measured on the extraction, the pole at mir was 30, 35 and 26 MHz (typical, slow,
+   fast) with the old mirror and is 25, 29 and 22 MHz now. The estimate near 50 MHz left
+   out the pair drains and about 100 fF of wiring on mir. The phase margin, which
+   includes it, is what we hold.
 
 Power-down bench 2.4 times slower with channel B (bench pd, fast)
    Bench pd took 16 to 18 minutes on one thread with channel B in it, against 6.8 minutes

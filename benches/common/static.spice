@@ -10,25 +10,40 @@ vrefn_source refn_bench 0 0.15
 rrefn refn_bench vrefn 500
 
 * code bits at supply level, each through 1 kohm
-bcode0 codes0 0 v={vdd}*(floor((v(ncode)+0.25)/1) - 2*floor((v(ncode)+0.25)/2))
+* Between two integer codes each bit moves linearly from its value at the lower code to
+* its value at the next, so a transient that ramps ncode by one gives real edges.
+.func lower(code) {floor(code + 1e-6)}
+.func share(code) {max(code - floor(code + 1e-6), 0)}
+.func bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
+bcode0 codes0 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 1) +
++ share(v(ncode)) * bit(lower(v(ncode)) + 1, 1))
 rcode0 codes0 code0 1k
-bcode1 codes1 0 v={vdd}*(floor((v(ncode)+0.25)/2) - 2*floor((v(ncode)+0.25)/4))
+bcode1 codes1 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 2) +
++ share(v(ncode)) * bit(lower(v(ncode)) + 1, 2))
 rcode1 codes1 code1 1k
-bcode2 codes2 0 v={vdd}*(floor((v(ncode)+0.25)/4) - 2*floor((v(ncode)+0.25)/8))
+bcode2 codes2 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 4) +
++ share(v(ncode)) * bit(lower(v(ncode)) + 1, 4))
 rcode2 codes2 code2 1k
-bcode3 codes3 0 v={vdd}*(floor((v(ncode)+0.25)/8) - 2*floor((v(ncode)+0.25)/16))
+bcode3 codes3 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 8) +
++ share(v(ncode)) * bit(lower(v(ncode)) + 1, 8))
 rcode3 codes3 code3 1k
-bcode4 codes4 0 v={vdd}*(floor((v(ncode)+0.25)/16) - 2*floor((v(ncode)+0.25)/32))
+bcode4 codes4 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 16) +
++ share(v(ncode)) * bit(lower(v(ncode)) + 1, 16))
 rcode4 codes4 code4 1k
-bcode5 codes5 0 v={vdd}*(floor((v(ncode)+0.25)/32) - 2*floor((v(ncode)+0.25)/64))
+bcode5 codes5 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 32) +
++ share(v(ncode)) * bit(lower(v(ncode)) + 1, 32))
 rcode5 codes5 code5 1k
-bcode6 codes6 0 v={vdd}*(floor((v(ncode)+0.25)/64) - 2*floor((v(ncode)+0.25)/128))
+bcode6 codes6 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 64) +
++ share(v(ncode)) * bit(lower(v(ncode)) + 1, 64))
 rcode6 codes6 code6 1k
-bcode7 codes7 0 v={vdd}*(floor((v(ncode)+0.25)/128) - 2*floor((v(ncode)+0.25)/256))
+bcode7 codes7 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 128) +
++ share(v(ncode)) * bit(lower(v(ncode)) + 1, 128))
 rcode7 codes7 code7 1k
-bcode8 codes8 0 v={vdd}*(floor((v(ncode)+0.25)/256) - 2*floor((v(ncode)+0.25)/512))
+bcode8 codes8 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 256) +
++ share(v(ncode)) * bit(lower(v(ncode)) + 1, 256))
 rcode8 codes8 code8 1k
-bcode9 codes9 0 v={vdd}*(floor((v(ncode)+0.25)/512) - 2*floor((v(ncode)+0.25)/1024))
+bcode9 codes9 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 512) +
++ share(v(ncode)) * bit(lower(v(ncode)) + 1, 512))
 rcode9 codes9 code9 1k
 
 * enables held active; the sequencer can't hold a DC solution
