@@ -46,6 +46,8 @@ bcodeb9 codesb9 0 v = vdd * ((1 - a_moves) * v(step) + a_moves * held9)
 .option maxord=2
 .tran 2n 4.2u 0 5n
 .control
+* operating point from a ramped transient, as in common/fine_sweep.spice
+optran 0 0 0 10n 6u 2u
 set wr_singlescale
 set wr_vecnames
 save v(line) v(lineb) v(step) v(xcore.t0) v(xcore.t16) v(xcore.t31) v(xcore.t32)

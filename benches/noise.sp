@@ -10,6 +10,8 @@ rnoise_input noise_input 0 1k
 
 .noise v(line) vnoise_input dec 20 1k 1meg 1
 .control
+* if Newton, gmin and source stepping all fail, a transient with the supplies ramped
+optran 1 1 1 10n 6u 2u
 run
 setplot noise2
 let vn = onoise_total * 1e6

@@ -25,6 +25,8 @@ vcodeb8 codesb8 0 0
 
 .op
 .control
+* if Newton, gmin and source stepping all fail, a transient with the supplies ramped
+optran 1 1 1 10n 6u 2u
 run
 * code 512 sits on tap 16, ideally 0.30 V with equal reference resistances
 let vos = (v(line) - 0.30) * 1000

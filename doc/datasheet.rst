@@ -32,10 +32,20 @@ Pins
      - 0.45 V and 0.15 V, each from a source of 500 ohm
    * - OUT
      - analog out
-     - reference line drive, off in power-down
+     - reference line drive of channel A, off in power-down
+   * - OUTB
+     - analog out
+     - reference line drive of channel B, same load as OUT, off in power-down and while
+       ENB is low
    * - CODE[9:0]
      - digital in
-     - static, or synchronous to CLK; decoded without a clock
+     - code of channel A, static or synchronous to CLK; decoded without a clock
+   * - CODEB[9:0]
+     - digital in
+     - code of channel B, as CODE[9:0]
+   * - ENB
+     - digital in
+     - channel B on; static, changed only while PD is high
    * - CLK
      - digital in
      - 10 MHz, may keep running in power-down
@@ -81,6 +91,11 @@ Wake-up (PD falls)
    boost leg charges the tail line for the first 10 cycles, the output stage is then
    enabled, and READY rises after 35 cycles. OUT is within 1 LSB about 2.2 us after PD
    falls and READY comes at about 3.9 us. Once READY is high the counter's clock is held.
+
+Channel B parked (ENB low)
+   Channel B's tap and unit selectors, amplifier and output stage are held exactly as in
+   power-down, and its bias sinks are off, while channel A runs. ENB may change only while
+   PD is high. A floating ENB draws no current in power-down.
 
 Active
    A new code is decoded at once. At a segment boundary only one unit and the idle bus

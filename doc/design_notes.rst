@@ -292,6 +292,28 @@ Mirror pole below the planned 40 MHz (AC current into mir, x held)
    out the pair drains and about 100 fF of wiring on mir. The phase margin, which
    includes it, is what we hold.
 
+DC sweeps lost at the slow corner (benches fine_inl, low_codes, loop and fine_inl_drawn)
+   After the channel split, the fine INL sweep stopped at code 992 and the low-code sweep
+   at code 15 or 16 at slow, and the loop bench found no operating point at code 1023
+   with the larger mirror. A probe around psp103.osdi showed the first Newton step after
+   a code change throwing pair and tap-switch nodes to hundreds of volts and more; the
+   string's r3_cmc resistors then left their valid range and the matrix went singular
+   at their inner nodes, after which gmin stepping, source stepping and the transient
+   operating point from scratch all failed. The same sweep passed with channel B's bias
+   sinks taken out of the netlist, and failed again with clamps on their floating lines,
+   with the channel flattened, with Sparse, KLU at its default pivot threshold, tighter
+   tolerances, a larger gmin, 2000 iterations a point, or eight sub-steps a code. So the
+   old netlist passed by luck. A transient operating point with the supplies ramped
+   (optran) as the last fallback lost sweep points without an error, and as the first
+   choice for every point it is far too slow.
+   The fine and low-code sweeps are now transients that hold each code for 1 us, with
+   the code bits moving linearly over 1 ns, and read the line 20 ns before the next code.
+   At slow they give the DC sweep's figures (0.0245 against 0.0246 LSB over codes 0 to
+   63, 0.022 LSB fine INL). The first operating point of these and every operating point
+   of bench loop come from a 6 us transient with the supplies ramped over 2 us (optran
+   with no Newton, gmin or source stepping first). Low codes take about 8 minutes a corner
+   this way and the fine sweep about 4.
+
 Power-down bench 2.4 times slower with channel B (bench pd, fast)
    Bench pd took 16 to 18 minutes on one thread with channel B in it, against 6.8 minutes
    before, and bench top 14 minutes at typical against about 6. Toggling B's code pins

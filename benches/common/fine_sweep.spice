@@ -1,17 +1,18 @@
 * Highest segment, codes 992 to 1023, in unity feedback
-* The sweep is a transient that holds each code for 1 us and reads the line 20 ns before
-* the next code. A DC sweep lost codes at the slow corner: PSP has no voltage limiting, so
-* after a code step Newton threw the tap and decoder nodes to hundreds of volts and gmin
-* and source stepping from scratch failed. The loop settles within 0.2 us.
-vcode ncode 0 pwl(0 992 1u 992 1.001u 993 2u 993 2.001u 994 3u 994 3.001u 995 4u 995 4.001u 996
-+ 5u 996 5.001u 997 6u 997 6.001u 998 7u 998 7.001u 999 8u 999 8.001u 1000 9u 1000
-+ 9.001u 1001 10u 1001 10.001u 1002 11u 1002 11.001u 1003 12u 1003 12.001u 1004
-+ 13u 1004 13.001u 1005 14u 1005 14.001u 1006 15u 1006 15.001u 1007 16u 1007
-+ 16.001u 1008 17u 1008 17.001u 1009 18u 1009 18.001u 1010 19u 1010 19.001u 1011
-+ 20u 1011 20.001u 1012 21u 1012 21.001u 1013 22u 1013 22.001u 1014 23u 1014
-+ 23.001u 1015 24u 1015 24.001u 1016 25u 1016 25.001u 1017 26u 1017 26.001u 1018
-+ 27u 1018 27.001u 1019 28u 1019 28.001u 1020 29u 1020 29.001u 1021 30u 1021
-+ 30.001u 1022 31u 1022 31.001u 1023)
+* The sweep is a transient that moves to each code in 20 ns, holds it for 1 us and reads
+* the line 20 ns before the next code. A DC sweep lost codes at the slow corner: PSP has
+* no voltage limiting, so after a code step Newton threw the tap and decoder nodes to
+* hundreds of volts, and gmin and source stepping from scratch failed. The loop settles
+* within 0.2 us.
+vcode ncode 0 pwl(0 992 1u 992 1.02u 993 2u 993 2.02u 994 3u 994 3.02u 995 4u 995 4.02u 996
++ 5u 996 5.02u 997 6u 997 6.02u 998 7u 998 7.02u 999 8u 999 8.02u 1000 9u 1000
++ 9.02u 1001 10u 1001 10.02u 1002 11u 1002 11.02u 1003 12u 1003 12.02u 1004
++ 13u 1004 13.02u 1005 14u 1005 14.02u 1006 15u 1006 15.02u 1007 16u 1007
++ 16.02u 1008 17u 1008 17.02u 1009 18u 1009 18.02u 1010 19u 1010 19.02u 1011
++ 20u 1011 20.02u 1012 21u 1012 21.02u 1013 22u 1013 22.02u 1014 23u 1014
++ 23.02u 1015 24u 1015 24.02u 1016 25u 1016 25.02u 1017 26u 1017 26.02u 1018
++ 27u 1018 27.02u 1019 28u 1019 28.02u 1020 29u 1020 29.02u 1021 30u 1021
++ 30.02u 1022 31u 1022 31.02u 1023)
 vfeedback fb out 0
 
 .option maxord=2
@@ -21,21 +22,28 @@ vfeedback fb out 0
 optran 0 0 0 10n 6u 2u
 save v(ncode) v(line)
 run
-linearize
-let code = vector(32)
-let vout = vector(32)
-let k = 0
-while k < 32
-  let code[k] = v(ncode)[100 * k + 98]
-  let vout[k] = v(line)[100 * k + 98]
-  let k = k + 1
+
+* the table is withheld, so that the post script fails, if the run stopped early
+let last_time = time[length(time) - 1]
+if last_time < 31.9e-6
+  echo error: the sweep stopped at $&last_time s
+else
+  linearize
+  let code = vector(32)
+  let vout = vector(32)
+  let k = 0
+  while k < 32
+    let code[k] = v(ncode)[100 * k + 98]
+    let vout[k] = v(line)[100 * k + 98]
+    let k = k + 1
+  end
+  set sampled = $curplot
+  setplot new
+  let index = {$sampled}.code
+  let code = {$sampled}.code
+  let vout = {$sampled}.vout
+  set wr_singlescale
+  set wr_vecnames
+  wrdata fine.dat code vout
 end
-set sampled = $curplot
-setplot new
-let index = {$sampled}.code
-let code = {$sampled}.code
-let vout = {$sampled}.vout
-set wr_singlescale
-set wr_vecnames
-wrdata fine.dat code vout
 .endc

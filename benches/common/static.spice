@@ -3,11 +3,15 @@
 
 vsupply vdd 0 {vdd}
 
-* references through their source resistance
+* references through their source resistance, with the pin capacitance
+* Every pin has some capacitance, because in a transient a node fed through a resistor
+* onto bare PSP gates stalls the step control at an edge.
 vrefp_source refp_bench 0 0.45
 rrefp refp_bench vrefp 500
 vrefn_source refn_bench 0 0.15
 rrefn refn_bench vrefn 500
+crefp vrefp 0 1p
+crefn vrefn 0 1p
 
 * code bits at supply level, each through 1 kohm
 * Between two integer codes each bit moves linearly from its value at the lower code to
@@ -18,45 +22,60 @@ rrefn refn_bench vrefn 500
 bcode0 codes0 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 1) +
 + share(v(ncode)) * bit(lower(v(ncode)) + 1, 1))
 rcode0 codes0 code0 1k
+ccode0 code0 0 50f
 bcode1 codes1 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 2) +
 + share(v(ncode)) * bit(lower(v(ncode)) + 1, 2))
 rcode1 codes1 code1 1k
+ccode1 code1 0 50f
 bcode2 codes2 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 4) +
 + share(v(ncode)) * bit(lower(v(ncode)) + 1, 4))
 rcode2 codes2 code2 1k
+ccode2 code2 0 50f
 bcode3 codes3 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 8) +
 + share(v(ncode)) * bit(lower(v(ncode)) + 1, 8))
 rcode3 codes3 code3 1k
+ccode3 code3 0 50f
 bcode4 codes4 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 16) +
 + share(v(ncode)) * bit(lower(v(ncode)) + 1, 16))
 rcode4 codes4 code4 1k
+ccode4 code4 0 50f
 bcode5 codes5 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 32) +
 + share(v(ncode)) * bit(lower(v(ncode)) + 1, 32))
 rcode5 codes5 code5 1k
+ccode5 code5 0 50f
 bcode6 codes6 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 64) +
 + share(v(ncode)) * bit(lower(v(ncode)) + 1, 64))
 rcode6 codes6 code6 1k
+ccode6 code6 0 50f
 bcode7 codes7 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 128) +
 + share(v(ncode)) * bit(lower(v(ncode)) + 1, 128))
 rcode7 codes7 code7 1k
+ccode7 code7 0 50f
 bcode8 codes8 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 256) +
 + share(v(ncode)) * bit(lower(v(ncode)) + 1, 256))
 rcode8 codes8 code8 1k
+ccode8 code8 0 50f
 bcode9 codes9 0 v = vdd * ((1 - share(v(ncode))) * bit(lower(v(ncode)), 512) +
 + share(v(ncode)) * bit(lower(v(ncode)) + 1, 512))
 rcode9 codes9 code9 1k
+ccode9 code9 0 50f
 
 * enables held active; the sequencer can't hold a DC solution
 vpd_source pd_bench 0 0
 rpd pd_bench pd 1k
+cpd pd 0 50f
 vpdb_source pdb_bench 0 {vdd}
 rpdb pdb_bench pdb 1k
+cpdb pdb 0 50f
 vbias_en_source bias_en_bench 0 {vdd}
 rbias_en bias_en_bench bias_en 1k
+cbias_en bias_en 0 50f
 vboost_source boost_bench 0 0
 rboost boost_bench boost 1k
+cboost boost 0 50f
 vout_en_source out_en_bench 0 {vdd}
 rout_en out_en_bench out_en 1k
+cout_en out_en 0 50f
 
 xdecode code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 sa0 sa1 sa2 sa3 sa4 sa5
 + sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 sa16 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9

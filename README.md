@@ -1,27 +1,35 @@
 # Cruvia
 
 Cruvia is a 10-bit reference DAC hard macro in IHP SG13G2 for image-sensor readout
-chips. It drives the shared reference line of the column ADCs (1 kohm in series with
-10 pF) between 0.15 V and 0.45 V, settles to 1 LSB (293 uV) within 2 us, and powers
-down between frames with a defined wake-up time. Every device is sg13_lv, the supply
-is 1.14 V to 1.32 V and the temperature range is -20 C to 85 C. There is no trim.
+chips. Its two channels drive two shared reference lines of column ADCs (each 1 kohm in
+series with 10 pF) between 0.15 V and 0.45 V, settle to 1 LSB (293 uV) within 2 us, and
+power down between frames with a defined wake-up time. Both channels take their taps
+from one resistor string. Every device is sg13_lv, the supply is 1.14 V to 1.32 V and
+the temperature range is -20 C to 85 C. There is no trim.
 
 ```
-VREFP -500R-+                              bus A (even taps)
-            |  rstring      tapsel        ------------+   finesel          pairs            classab
-            |  32 x rppd -> 33 taps (TG) -+            +-> 32 x (A|B) ---> 32 PMOS unit --> Monticelli --+-> OUT -1k-+- line
-VREFN -500R-+                              bus B (odd taps)                 pairs, one        class AB    |           10p
-                                                                            NMOS mirror  ^                |
-CODE[9:0] -> cruvia_decode -> tap and unit selects                                       +-- unity feedback
-CLK ------> cruvia_seq ----> bias_en, boost, out_en, READY       bias: beta multiplier, start-up, wake boost
-PD -------> pwrctl --------> switched logic rail VDDL, logic reset, PD clamps, READY driver
+VREFP -500R-+                  channel A (cruvia_channel)
+            |  rstring         tapsel: 33 taps (TG) -> bus A (even), bus B (odd)
+            |  32 x rppd  ---> finesel: 32 x (A|B) -> pairs: 32 PMOS unit pairs, one NMOS mirror
+            |  33 taps    |    classab: Monticelli class AB --+-> OUT  -1k-+- line
+VREFN -500R-+             |                     ^ unity feedback |          10p
+                          |    channel B (cruvia_channel), the same:
+                          +--> tapsel, finesel, pairs, classab ---+-> OUTB -1k-+- line B
+                                                                                 10p
+CODE[9:0]  -> cruvia_decode -> channel A's tap and unit selects
+CODEB[9:0] -> cruvia_decode -> channel B's tap and unit selects
+CLK -------> cruvia_seq ----> bias_en, boost, out_en, READY (one for the macro)
+PD, ENB ---> pwrctl --------> switched logic rail VDDL, logic reset, PD clamps, channel B's
+                              park signals, READY driver
+bias: beta multiplier, start-up, wake boost, sinks for both channels
 ```
 
-The upper five code bits pick a segment of the string, and the tap selectors put its
-two taps on bus A (even tap) and bus B (odd tap). Each of the 32 unit pairs of the
-amplifier takes bus A or bus B on its non-inverting gate, and OUT on its inverting
-gate. With negative feedback the unit currents cancel where
-OUT = V(tap s) + k/32 (V(tap s+1) - V(tap s)), k being the lower five code bits.
+In each channel the upper five code bits pick a segment of the string, and the tap
+selectors put its two taps on bus A (even tap) and bus B (odd tap). Each of the 32 unit
+pairs of the amplifier takes bus A or bus B on its non-inverting gate, and the channel's
+output on its inverting gate. With negative feedback the unit currents cancel where
+OUT = V(tap s) + k/32 (V(tap s+1) - V(tap s)), k being the lower five code bits. ENB low
+parks channel B exactly as power-down does, and ENB changes only while PD is high.
 
 ## Results
 
