@@ -5,10 +5,10 @@ Cruvia supply current at midscale after READY, then power-down and a second wake
 * configuration is not needed here.
 .option maxord=2
 
-* supply ramp with PD high, released at 0.5 us, back in power-down from 6 us to 8 us,
+* supply ramp with PD high, released at 0.5 us, back in power-down from 5.3 us to 6.3 us,
 * released again; code 512 on both channels. ENB is high for the first wake and falls
-* at 7 us, inside the power-down, so the second wake runs with channel B parked.
-vpd_source pd_bench 0 pwl(0 0 0.3u {vdd} 0.5u {vdd} 0.501u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0)
+* at 5.8 us, inside the power-down, so the second wake runs with channel B parked.
+vpd_source pd_bench 0 pwl(0 0 0.3u {vdd} 0.5u {vdd} 0.501u 0 5.3u 0 5.301u {vdd} 6.3u {vdd} 6.301u 0)
 vclk_source clk_bench 0 pulse(0 {vdd} 0.32u 1n 1n 49n 100n)
 vcode0 codes0 0 0
 vcode1 codes1 0 0
@@ -21,7 +21,7 @@ vcode7 codes7 0 0
 vcode8 codes8 0 0
 vcode9 codes9 0 pwl(0 0 0.3u {vdd})
 
-venb_source enb_bench 0 pwl(0 0 0.3u {vdd} 7u {vdd} 7.001u 0)
+venb_source enb_bench 0 pwl(0 0 0.3u {vdd} 5.8u {vdd} 5.801u 0)
 vcodeb0 codesb0 0 0
 vcodeb1 codesb1 0 0
 vcodeb2 codesb2 0 0
@@ -33,22 +33,24 @@ vcodeb7 codesb7 0 0
 vcodeb8 codesb8 0 0
 vcodeb9 codesb9 0 pwl(0 0 0.3u {vdd})
 
-.tran 2n 13.5u 0 20n uic
+* A 5 ns maximum step: with 20 ns, the release of the logic reset at about 0.7 us stopped
+* the run at slow and fast ("timestep too small" at 2.5e-20 s), see doc/design_notes.rst.
+.tran 2n 11.1u 0 5n uic
 
 * current after READY
 .meas tran ready_at when v(ready)='vdd / 2' rise=1
-.meas tran ivdd avg i(vsupply) from=5u to=6u
+.meas tran ivdd avg i(vsupply) from=4.8u to=5.3u
 .meas tran ivdd_ua param='-ivdd * 1e6'
 
 * READY must fall with PD and stay low while the logic rail is off
-.meas tran ready_pd_max max v(ready) from=6.2u to=8u
+.meas tran ready_pd_max max v(ready) from=5.5u to=6.3u
 .meas tran ready_pd_max_pct param='ready_pd_max / vdd * 100'
 
 * second wake
 .meas tran ready_again when v(ready)='vdd / 2' rise=2
-.meas tran rewake_ready_us param='(ready_again - 8u) * 1e6'
+.meas tran rewake_ready_us param='(ready_again - 6.3u) * 1e6'
 
 * current after the second READY, channel B parked
-.meas tran ivdd_enb_low avg i(vsupply) from=12.5u to=13.5u
+.meas tran ivdd_enb_low avg i(vsupply) from=10.6u to=11.1u
 .meas tran ivdd_enb_low_ua param='-ivdd_enb_low * 1e6'
 .end

@@ -1,6 +1,7 @@
 Cruvia whole macro woken from power-down by its sequencer, then stepped
 * Supply ramp with PD high, release at 0.5 us with code 0 and the line at 0 V; then
-* codes 1023 and 0 for 2.5 us each, and 256, 512, 768 and 1008 for 2 us each.
+* codes 1023 and 0 for 2 us each from 4.8 us, after READY at every corner, and 256, 512,
+* 768 and 1008 for 1.2 us each.
 * measure.top finds the edges from the recorded inputs. Channel B is on and holds code 512
 * throughout.
 
@@ -18,16 +19,16 @@ vpd_source pd_bench 0 pwl(0 0 0.3u {vdd} 0.5u {vdd} 0.501u 0)
 vclk_source clk_bench 0 pulse(0 {vdd} 0.32u 1n 1n 49n 100n 50)
 
 * code bits
-vcode0 codes0 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0)
-vcode1 codes1 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0)
-vcode2 codes2 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0)
-vcode3 codes3 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0)
-vcode4 codes4 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0 16.5u 0 16.501u {vdd})
-vcode5 codes5 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0 16.5u 0 16.501u {vdd})
-vcode6 codes6 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0 16.5u 0 16.501u {vdd})
-vcode7 codes7 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0 16.5u 0 16.501u {vdd})
-vcode8 codes8 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0 10.5u 0 10.501u {vdd} 12.5u {vdd} 12.501u 0 14.5u 0 14.501u {vdd})
-vcode9 codes9 0 pwl(0 0 5.5u 0 5.501u {vdd} 8u {vdd} 8.001u 0 12.5u 0 12.501u {vdd})
+vcode0 codes0 0 pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0)
+vcode1 codes1 0 pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0)
+vcode2 codes2 0 pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0)
+vcode3 codes3 0 pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0)
+vcode4 codes4 0 pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0 12.4u 0 12.401u {vdd})
+vcode5 codes5 0 pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0 12.4u 0 12.401u {vdd})
+vcode6 codes6 0 pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0 12.4u 0 12.401u {vdd})
+vcode7 codes7 0 pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0 12.4u 0 12.401u {vdd})
+vcode8 codes8 0 pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0 8.8u 0 8.801u {vdd} 10u {vdd} 10.001u 0 11.2u 0 11.201u {vdd})
+vcode9 codes9 0 pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0 10u 0 10.001u {vdd})
 
 * channel B on, code 512
 venb_source enb_bench 0 pwl(0 0 0.3u {vdd})
@@ -45,7 +46,7 @@ vcodeb9 codesb9 0 pwl(0 0 0.3u {vdd})
 * A maximum step of 5 ns gives the settling time within 1 ns of a 2 ns run; at 20 ns it
 * reads about 2 % short.
 .ic v(line)=0 v(out)=0
-.tran 2n 18.5u 0 5n uic
+.tran 2n 13.6u 0 5n uic
 .control
 set wr_singlescale
 set wr_vecnames
