@@ -42,9 +42,11 @@ bcodeb8 codesb8 0 v = vdd * ((1 - a_moves) * v(step) + a_moves * held8)
 bcodeb9 codesb9 0 v = vdd * ((1 - a_moves) * v(step) + a_moves * held9)
 
 * A maximum step of 5 ns takes half the time of 2 ns and read the bare structure's worst
-* peak 0.5 % higher (4.52 against 4.50 LSB at typical).
+* peak 0.5 % higher (4.52 against 4.50 LSB at typical). 10 ns takes a quarter fewer Newton
+* iterations again, and read the bare structure's held-1008 case at typical within 0.03 %
+* of 5 ns (peak and settling).
 .option maxord=2
-.tran 2n 4.2u 0 5n
+.tran 2n 4.2u 0 10n
 .control
 * operating point from a ramped transient, as in common/fine_sweep.spice
 optran 0 0 0 10n 6u 2u

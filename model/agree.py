@@ -1,6 +1,7 @@
 """Bench agree: transistor INL of the highest segment against the model fed with the same draw."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -14,6 +15,9 @@ from .bench import unit_source
 FIRST_CODE = 992
 LAST_CODE = 1023
 CHANNEL = "xcore.xa"
+HOLD_US = 1.0
+# processes where the DC sweep loses convergence and the codes are held in a transient
+HELD_PROCESSES = {"ss"}
 PAIRS = f"{CHANNEL}.xpairs"
 
 
@@ -67,11 +71,27 @@ def _unit_of_gate(node):
     return int(node[1:])
 
 
-def control(units):
+def control(units, held):
     names = ["v(ncode)", "v(line)", "v(out)", "v(xcore.t31)", "v(xcore.t32)", "v(xcore.tail)", f"v({CHANNEL}.x)",
              f"v({PAIRS}.mir)", *(f"v({CHANNEL}.g{unit})" for unit in range(dac.UNITS))]
     names += [f"@{device}[ids]" for unit in range(dac.UNITS) for role in "pnt" for device in units[unit][role]]
-    return "\n".join([".control", "set filetype=ascii", spice.save_lines(names), "run", "write agree.raw", ".endc"])
+    if not held:
+        return "\n".join([".control", "set filetype=ascii", spice.save_lines(names), "run", "write agree.raw", ".endc"])
+    # first operating point from a ramped transient, as in common/fine_sweep.spice
+    return "\n".join([".control", "optran 0 0 0 10n 6u 2u", "set filetype=ascii", spice.save_lines(names), "run",
+                      "linearize", "write agree.raw", ".endc"])
+
+
+def held_codes(vectors):
+    """Each vector read 20 ns before the next code of the 1 us holds on the 10 ns grid."""
+    time = spice.vector(vectors, "time", "agree.raw")
+    if len(time) < 2 or time[-1] < HOLD_US * (LAST_CODE - FIRST_CODE + 1) * 1e-6 - 0.1e-6:
+        raise ModelError(f"the held sweep stopped at {time[-1] if len(time) else 0:g} s")
+    step = time[1] - time[0]
+    picks = [int(round((HOLD_US * (code + 1) - 0.02) * 1e-6 / step)) for code in range(LAST_CODE - FIRST_CODE + 1)]
+    if picks[-1] >= len(time):
+        raise ModelError(f"the held sweep has {len(time)} points, too few for its last code")
+    return {name: values[picks] for name, values in vectors.items() if name != "time"}
 
 
 def unit_errors(unit, vectors, units):
@@ -113,9 +133,12 @@ def main(argv=None):
         _, unit_include = unit_source(netlist_text)
 
         # transistors with the sample's own draw
-        title, body = spice.template("agree.sp")
-        spice.run([(folder / "segment", spice.deck(title, header, netlist, body + "\n" + control(units)), ["agree.raw"])])
+        held = os.environ.get("SIGNOFF_PROCESS", "") in HELD_PROCESSES
+        title, body = spice.template("agree_hold.sp" if held else "agree.sp")
+        spice.run([(folder / "segment", spice.deck(title, header, netlist, body + "\n" + control(units, held)), ["agree.raw"])])
         vectors = spice.read_raw(folder / "segment" / "agree.raw")
+        if held:
+            vectors = held_codes(vectors)
         codes = np.round(spice.vector(vectors, "v(ncode)")).astype(int)
         if list(codes) != list(range(FIRST_CODE, LAST_CODE + 1)):
             raise ModelError(f"the transistor sweep holds codes {codes[0]} to {codes[-1]}, not {FIRST_CODE} to {LAST_CODE}")

@@ -444,3 +444,21 @@ def test_commands_fail_without_their_environment(monkeypatch, capsys):
     assert bench.main([]) == 1
     assert agree.main([]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_held_codes_read_each_code_20_ns_before_the_next():
+    time = np.arange(3201) * 10e-9
+    vectors = {"time": time, "v(ncode)": 992 + np.floor(time / 1e-6), "v(line)": time * 2}
+    held = agree.held_codes(vectors)
+    assert list(np.round(held["v(ncode)"]).astype(int)) == list(range(992, 1024))
+    assert held["v(line)"][0] == pytest.approx(2 * 0.98e-6)
+    assert held["v(line)"][31] == pytest.approx(2 * 31.98e-6)
+    assert "time" not in held
+
+
+def test_held_codes_fail_on_a_sweep_that_stopped():
+    time = np.arange(2000) * 10e-9
+    with pytest.raises(ModelError, match="stopped"):
+        agree.held_codes({"time": time, "v(line)": time})
+    with pytest.raises(ModelError, match="time"):
+        agree.held_codes({"v(line)": time})

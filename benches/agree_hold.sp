@@ -1,0 +1,10 @@
+Cruvia agreement bench: highest segment with the sample's mismatch, each code held 1 us
+.include common/static.spice
+
+* At the slow corner the DC sweep of agree.sp loses convergence after a code step (see
+* common/hold_codes.spice), so there the codes are held in a transient and read 20 ns
+* before each change.
+.include common/hold_codes.spice
+vfeedback fb out 0
+.option maxord=2
+.tran 10n 32u 0 50n
