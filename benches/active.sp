@@ -33,9 +33,16 @@ vcodeb7 codesb7 0 0
 vcodeb8 codesb8 0 0
 vcodeb9 codesb9 0 pwl(0 0 0.3u {vdd})
 
-* A 5 ns maximum step: with 20 ns, the release of the logic reset at about 0.7 us stopped
-* the run at slow and fast ("timestep too small" at 2.5e-20 s), see doc/design_notes.rst.
-.tran 2n 11.1u 0 5n uic
+* With a 20 ns maximum step the release of the logic reset at about 0.7 us stopped the
+* run at slow and fast ("timestep too small" at 2.5e-20 s, see doc/design_notes.rst), and
+* 5 ns everywhere doubles the run. So the step is held to 5 ns only from 0.1 us before to
+* 1.1 us after each PD release: the guard's corners, on a node of its own, fall every 5 ns
+* there, and ngspice places a time point on each.
+vguard_first guard_first 0 pulse(0 1 0.4u 5n 5n 0 10n 120)
+rguard_first guard_first 0 1meg
+vguard_second guard_second 0 pulse(0 1 6.2u 5n 5n 0 10n 120)
+rguard_second guard_second 0 1meg
+.tran 2n 11.1u 0 20n uic
 
 * current after READY
 .meas tran ready_at when v(ready)='vdd / 2' rise=1

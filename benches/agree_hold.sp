@@ -6,5 +6,8 @@ Cruvia agreement bench: highest segment with the sample's mismatch, each code he
 * before each change.
 .include common/hold_codes.spice
 vfeedback fb out 0
+
+* model.agree sets the maximum step. A run that stops at a code edge with "timestep too
+* small" near 1e-20 s is run again at a shorter one (see doc/design_notes.rst).
 .option maxord=2
 .tran 10n 32u 0 50n

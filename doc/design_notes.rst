@@ -311,8 +311,37 @@ DC sweeps lost at the slow corner (benches fine_inl, low_codes, loop and fine_in
    At slow they give the DC sweep's figures (0.0245 against 0.0246 LSB over codes 0 to
    63, 0.022 LSB fine INL). The first operating point of these and every operating point
    of bench loop come from a 6 us transient with the supplies ramped over 2 us (optran
-   with no Newton, gmin or source stepping first). Low codes take about 8 minutes a corner
-   this way and the fine sweep about 4.
+   with no Newton, gmin or source stepping first). On an idle machine low codes take about
+   8 minutes a corner this way and the fine sweep about 4. In a whole CI run, with every
+   core busy, low codes took about 22 minutes a corner.
+
+Operating point lost at code 783 (bench transfer, typical)
+   In the CI run of 5004f64 the range of codes 768 to 1023 stopped at code 783 with no
+   operating point, after dynamic gmin, gmin and source stepping and the transient
+   operating point had all failed. The static harness leaves channel B out, and so left
+   B's sink lines ib1b and ib2b floating on the drains of their open switches. The parked
+   channel's output stage would clamp them to the supply, and the harness now ties them
+   there. The same range then ran to code 1023 (7.5 minutes on a loaded machine). Tying
+   them did not rescue the DC sweep of the highest segment at slow, below.
+
+Agreement sweep lost at slow (bench agree, slow)
+   All five slow samples stopped at their first operating point (code 992) in the same
+   CI run, as the fine sweep did before it became a transient. With the lines tied as
+   above, with a pivot threshold of 0.1, with 300 iterations a point or with the first
+   point from a ramped transient, the sweep still lost convergence within four codes.
+   At the slow process (ss) the bench now holds each code for 1 us in a transient, as
+   the fine sweep does, and reads every saved vector 20 ns before the next code. At
+   typical and fast the DC sweep stays, because it takes about a minute a sample. With a
+   maximum step of 50 ns the second slow sample stopped at the code edge at 10 us
+   ("timestep too small" at 6.25e-20 s, the failure of the notes on long transients);
+   at 20 ns and at 10 ns the same sample ran to its end.
+
+Whole-macro bench active too slow at a 5 ns step (bench active, slow)
+   At a 20 ns maximum step the release of the logic reset stopped the run at slow and
+   fast (2.5e-20 s at 0.72 us). A 5 ns step over the whole run did not finish within
+   the bench's 25 minutes on a loaded machine. The step is now held to 5 ns only from
+   0.1 us before to 1.1 us after each PD release, by an isolated pulse source whose
+   corners fall every 5 ns there, and may grow to 20 ns elsewhere.
 
 Power-down bench 2.4 times slower with channel B (bench pd, fast)
    Bench pd took 16 to 18 minutes on one thread with channel B in it, against 6.8 minutes

@@ -27,6 +27,17 @@ def case_name(moving, held):
     return f"{moving}_moves_{'b' if moving == 'a' else 'a'}{held}"
 
 
+def case_list(text):
+    """[(moving, held)] from folder names with commas between them."""
+    names = {case_name(*case): case for case in CASES}
+    chosen = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in chosen if name not in names]
+    if unknown or not chosen:
+        raise argparse.ArgumentTypeError(f"unknown case {', '.join(unknown) or '(none given)'}; "
+                                         f"the cases are {', '.join(names)}")
+    return [names[name] for name in chosen]
+
+
 def step_edges(times, step):
     """The rising and the falling edge of the step, at half its height."""
     rise = settling.crossing(times, step, 0.5, rising=True)
@@ -85,21 +96,31 @@ def case_figures(table, moving):
     return {"peak": max(peaks, key=abs), "recovery": max(recoveries), "settle": max(settles), "area": max(areas)}
 
 
-def figures(results):
-    """Bench figures from {(moving, held): case figures}; every case must be there."""
-    missing = [case for case in CASES if case not in results]
+def figures(results, cases=CASES):
+    """Bench figures from {(moving, held): case figures}; every one of cases must be there.
+
+    A channel's settling is given only where a case moves it."""
+    missing = [case for case in cases if case not in results]
     if missing:
         raise CrosstalkError(f"no result for {', '.join(case_name(*case) for case in missing)}")
     found = {
         "xtalk_lsb": max(abs(result["peak"]) for result in results.values()),
         "xtalk_recover_us": max(result["recovery"] for result in results.values()) * 1e6,
-        "settle_a_us": max(result["settle"] for (moving, _), result in results.items() if moving == "a") * 1e6,
-        "settle_b_us": max(result["settle"] for (moving, _), result in results.items() if moving == "b") * 1e6,
-        "tap_area_mvns": max(result["area"] for result in results.values()) * 1e12,
     }
+    for channel in "ab":
+        settles = [result["settle"] for (moving, _), result in results.items() if moving == channel]
+        if settles:
+            found[f"settle_{channel}_us"] = max(settles) * 1e6
+    found["tap_area_mvns"] = max(result["area"] for result in results.values()) * 1e12
     for (moving, held), result in sorted(results.items()):
         found[f"xtalk_{case_name(moving, held)}_lsb"] = result["peak"]
     return found
+
+
+def check_limit(found, limit):
+    """Fail when the worst held-line deviation exceeds limit (LSB); None checks nothing."""
+    if limit is not None and found["xtalk_lsb"] > limit:
+        raise CrosstalkError(f"the held line moved {found['xtalk_lsb']:.3f} LSB, above {limit:g} LSB")
 
 
 def main(argv=None):
@@ -107,12 +128,17 @@ def main(argv=None):
     parser.add_argument("deck", type=Path, help="crosstalk deck with a line .param a_moves=N held=M")
     parser.add_argument("--jobs", type=int, default=len(CASES), help="runs side by side, one ngspice each")
     parser.add_argument("--out", type=Path, help="folder of the runs (default $SIGNOFF_DIR)")
+    parser.add_argument("--cases", type=case_list, default=CASES,
+                        help="only these runs, named as their folders with commas between them (a_moves_b1008,...)")
+    parser.add_argument("--limit", type=float,
+                        help="exit with 1 when the held line moves further than this (LSB), for a short check")
     args = parser.parse_args(argv)
+    cases = args.cases
     try:
         header, netlist = (parallel.needed(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
         out = args.out or Path(parallel.needed("SIGNOFF_DIR"))
         jobs = []
-        for moving, held in CASES:
+        for moving, held in cases:
             text = parallel.variant(args.deck, CASE_LINE, f".param a_moves={int(moving == 'a')} held={held}",
                                     header, netlist, case_name(moving, held).replace("_", " "))
             jobs.append((out / case_name(moving, held), text, ["crosstalk.dat"]))
@@ -120,8 +146,10 @@ def main(argv=None):
         failed = [f"{folder.name}: {problem}" for folder, problem in runs if problem]
         if failed:
             raise CrosstalkError("; ".join(failed))
-        results = {case: case_figures(wrdata.read(folder / "crosstalk.dat"), case[0]) for case, (folder, _) in zip(CASES, runs)}
-        print_figures(figures(results))
+        results = {case: case_figures(wrdata.read(folder / "crosstalk.dat"), case[0]) for case, (folder, _) in zip(cases, runs)}
+        found = figures(results, cases)
+        print_figures(found)
+        check_limit(found, args.limit)
     except (CrosstalkError, parallel.RunError, settling.SettlingError, wrdata.DataError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

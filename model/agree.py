@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +19,12 @@ CHANNEL = "xcore.xa"
 HOLD_US = 1.0
 # processes where the DC sweep loses convergence and the codes are held in a transient
 HELD_PROCESSES = {"ss"}
+# Maximum steps of the held sweep, tried in turn. ngspice 45 stops some runs at a code
+# edge with "timestep too small" near 1e-20 s (OSDI devices restart from a diverged
+# Newton iterate), and which edge depends on the step; a run stopped so is run again.
+HELD_STEPS_NS = (50, 20, 10)
+HELD_TRAN = re.compile(r"(?m)^\.tran 10n 32u 0 \S+$")
+STALL = re.compile(r"(?i)timestep too small;.*timestep = ([-+0-9.eE]+)")
 PAIRS = f"{CHANNEL}.xpairs"
 
 
@@ -82,6 +89,23 @@ def control(units, held):
                       "linearize", "write agree.raw", ".endc"])
 
 
+def held_deck(body, step_ns):
+    """The held sweep's body with its maximum step set."""
+    if len(HELD_TRAN.findall(body)) != 1:
+        raise ModelError("the held sweep must have exactly one line .tran 10n 32u 0 STEP")
+    return HELD_TRAN.sub(f".tran 10n 32u 0 {step_ns:g}n", body)
+
+
+def stalled(log):
+    """Whether a run stopped at a step near 1e-20 s, the OSDI failure rather than the circuit's."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError:
+        return False
+    match = STALL.search(text)
+    return bool(match) and float(match.group(1)) < 1e-18
+
+
 def held_codes(vectors):
     """Each vector read 20 ns before the next code of the 1 us holds on the 10 ns grid."""
     time = spice.vector(vectors, "time", "agree.raw")
@@ -135,7 +159,16 @@ def main(argv=None):
         # transistors with the sample's own draw
         held = os.environ.get("SIGNOFF_PROCESS", "") in HELD_PROCESSES
         title, body = spice.template("agree_hold.sp" if held else "agree.sp")
-        spice.run([(folder / "segment", spice.deck(title, header, netlist, body + "\n" + control(units, held)), ["agree.raw"])])
+        for step in HELD_STEPS_NS if held else (None,):
+            text = held_deck(body, step) if held else body
+            try:
+                spice.run([(folder / "segment", spice.deck(title, header, netlist, text + "\n" + control(units, held)),
+                            ["agree.raw"])])
+                break
+            except ModelError:
+                if not held or step == HELD_STEPS_NS[-1] or not stalled(folder / "segment" / "run.log"):
+                    raise
+                print(f"note: the held sweep stopped near 1e-20 s at a {step} ns maximum step; run again", file=sys.stderr)
         vectors = spice.read_raw(folder / "segment" / "agree.raw")
         if held:
             vectors = held_codes(vectors)

@@ -1,5 +1,6 @@
 """Crosstalk figures from the held and moving lines, and the side-by-side runs."""
 
+import argparse
 import math
 from pathlib import Path
 
@@ -215,3 +216,30 @@ def test_runs_report_each_failure_in_job_order(tmp_path):
     assert runs[0][1] and "no such command" in runs[0][1]
     assert runs[1][1] is None
     assert runs[2][1] and "no out.dat written" in runs[2][1]
+
+
+def test_case_list_reads_folder_names_in_the_order_given():
+    assert crosstalk.case_list("b_moves_a16, a_moves_b1008") == [("b", 16), ("a", 1008)]
+
+
+@pytest.mark.parametrize("text", ["a_moves_a16", "", " , "])
+def test_case_list_rejects_an_unknown_or_empty_list(text):
+    with pytest.raises(argparse.ArgumentTypeError, match="unknown case"):
+        crosstalk.case_list(text)
+
+
+def test_figures_of_some_cases_give_only_the_moving_channel_settling():
+    found = {("a", 1008): {"peak": 0.4, "recovery": 0.0, "settle": 6e-7, "area": 2e-11}}
+    figures = crosstalk.figures(found, [("a", 1008)])
+    assert figures["xtalk_lsb"] == pytest.approx(0.4)
+    assert figures["settle_a_us"] == pytest.approx(0.6)
+    assert "settle_b_us" not in figures
+    with pytest.raises(crosstalk.CrosstalkError, match="b_moves_a16"):
+        crosstalk.figures(found, [("a", 1008), ("b", 16)])
+
+
+def test_limit_fails_above_and_passes_below():
+    crosstalk.check_limit({"xtalk_lsb": 0.8}, 1.0)
+    crosstalk.check_limit({"xtalk_lsb": 4.5}, None)
+    with pytest.raises(crosstalk.CrosstalkError, match="4.500 LSB, above 1 LSB"):
+        crosstalk.check_limit({"xtalk_lsb": 4.5}, 1.0)
