@@ -334,7 +334,11 @@ Agreement sweep lost at slow (bench agree, slow)
    typical and fast the DC sweep stays, because it takes about a minute a sample. With a
    maximum step of 50 ns the second slow sample stopped at the code edge at 10 us
    ("timestep too small" at 6.25e-20 s, the failure of the notes on long transients);
-   at 20 ns and at 10 ns the same sample ran to its end.
+   at 20 ns and at 10 ns the same sample ran to its end. At 20 ns the first sample then
+   stopped at the edge at 27 us, which it had passed at 50 ns. So the step changes which
+   edge stops a run, not whether one can. The bench runs the held sweep at 50 ns and,
+   when a run stops with a step under 1e-18 s, runs it again at 20 ns and then 10 ns. Any
+   other stop, or a third one, is an error.
 
 Whole-macro bench active too slow at a 5 ns step (bench active, slow)
    At a 20 ns maximum step the release of the logic reset stopped the run at slow and
