@@ -8,11 +8,12 @@ to 1 LSB within 2 us, and powers down between frames. It has no trim, so every f
 below is untrimmed. Every device is sg13_lv.
 
 A 32-segment rppd string gives 33 taps. The upper five code bits pick a segment, and
-transmission gates put its two taps on two buses. The lower five bits set how many of
-32 PMOS unit pairs take the upper tap, and the amplifier, in unity feedback, places the
-output between the taps in 32 steps. A Monticelli class-AB stage drives the line. A
-beta-multiplier bias, a small sequencer and an always-on power controller complete the
-macro.
+NMOS switches put its two taps on two buses. A bus that moves to a new tap is first
+brought there by a follower, so its gate charge does not come from the string. The
+lower five bits set how many of 32 PMOS unit pairs take the upper tap, and the
+amplifier, in unity feedback, places the output between the taps in 32 steps. A
+Monticelli class-AB stage drives the line. A beta-multiplier bias, a small sequencer and
+an always-on power controller complete the macro.
 
 Pins
 ----

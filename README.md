@@ -9,7 +9,7 @@ the temperature range is -20 C to 85 C. There is no trim.
 
 ```
 VREFP -500R-+                  channel A (cruvia_channel)
-            |  rstring         tapsel: 33 taps (TG) -> bus A (even), bus B (odd)
+            |  rstring         tapsel: 33 taps -> bus A (even), bus B (odd), precharged
             |  32 x rppd  ---> finesel: 32 x (A|B) -> pairs: 32 PMOS unit pairs, one NMOS mirror
             |  33 taps    |    classab: Monticelli class AB --+-> OUT  -1k-+- line
 VREFN -500R-+             |                     ^ unity feedback |          10p
