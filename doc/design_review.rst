@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and reported the
 faults below, each with its failing case. A second reading of the plan added R8,
-and the first review of the built circuit added R9. Nothing in the plan review was
-simulated; the last column names the run that now covers each case.
+the first review of the built circuit added R9, and the review of the later items
+added R10 to R12 (R11 belongs to the 2x span mode, which is not built yet). Nothing
+in the first plan review was simulated, and R10's figures came partly from a probe
+deck of its review. The last column names the run that now covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +96,29 @@ simulated; the last column names the run that now covers each case.
      - high
      - The sequencer runs as its RTL through d_cosim in the long transients, and its
        outputs drive kit buffer cells on VDDL through bridges. Its transistor
-       netlist stays in bench pd, where it sits still. The logic bench, which is not
-       built yet, is to check the gate-level netlist against the RTL.
+       netlist stays in bench pd, where it sits still. The logic bench (bench rtl)
+       runs the same self-checking testbench on the RTL and on the gate-level
+       netlist of make logic.
      - Rows settling, wake_up, function and ready_error (bench top, three corners)
        and active_current (bench active, typical), all run to the end in the CI
-       run of commit 445e999.
+       run of commit 445e999; row logic_bench (bench rtl), no failure at RTL or
+       gate level in the CI run of @RUN@.
+   * - R10
+     - Two channels on one string, unity mode, B held at 1008 while A steps 0 to
+       1023: bus A takes about 0.165 pC of unit-gate charge from tap 32, and B's
+       line moves 4 to 6 LSB.
+     - high
+     - A moving bus is brought to its new tap by a follower fed from that tap
+       through a light sense switch, while a timer holds the bus's main switches
+       open, so its gate charge comes from the supply and not from the string.
+     - Rows crosstalk and settle_b (bench crosstalk, both channels moving in turn
+       with the other held at 16, 512 and 1008, three corners), and the planted
+       fault precharge (bench crosstalk_quick). The bare structure moved the held
+       line by 4.50 LSB at typical; @R10@
+   * - R12
+     - CI with the later items: channel B in every bench roughly doubles each
+       bench's devices, about 40 to 50 minutes on 8 cores against 30.
+     - medium
+     - Channel B only in the benches whose figure depends on it (top, active, pd,
+       crosstalk, offset), each new bench's cost measured on one corner first.
+     - The CI run's wall time: @R12@
