@@ -355,6 +355,153 @@ Power-down bench 2.4 times slower with channel B (bench pd, fast)
    the matrix.
 
 
+Precharge of the tap buses
+--------------------------
+
+Each channel's tap selector joins its two coarse buses to two neighbouring taps of the
+shared string, bus A to an even tap and bus B to an odd one. A code that crosses a segment
+moves one bus to a new tap, and a full-scale step moves both. Left alone, the moving bus
+takes the charge of its 31 unit-pair gates and its wiring from the new tap, about 0.165 pC
+at a full-scale step, and the string's transfer resistance carries that pulse to the other
+channel's taps. That was the 4.5 LSB of the bare structure (section Second channel). The
+mirror buses of the first tap selector returned only the wiring's charge, so they are gone.
+
+Every tap now has two switches. A sense switch (0.15/0.13) joins the tap to the bus's
+sense line as soon as the tap is selected, and the main switch (1/0.13) joins it to the
+bus only later. While the main switches are open, a follower copies the sense line onto
+the bus, so the gate charge comes from the supply and not from the string. The new tap
+still charges the sense line itself (about 25 fF of wire, the follower's 1 um^2 input
+gate and the junctions of the bus's other sense switches), which is about a tenth of the
+old charge. The sequence for one bus is:
+
+#. A select rises. Its sense switch closes at once, and until the tap's late delay (a
+   0.15/1 PMOS into 7 x 7 um of MIM) runs out, about 10 ns later, two series devices pull
+   the bus's change line low.
+#. The low change line empties the bus timer (0.46 pF of MIM, charged again by a 0.15/10
+   PMOS). While the timer is below its switching point, busy is high, which holds every
+   main switch of the bus open and turns the follower on.
+#. When the timer has charged, busy falls. The new tap's main switch closes within 2 ns,
+   and the follower turns off in the same few nanoseconds. The main switch now only has
+   to settle the follower's offset.
+
+The follower is a two-stage amplifier in unity gain. Its PMOS input pair (2/0.5 on a
+6.6 uA tail) compares the bus with the sense line, an NMOS mirror loads it, and the second
+stage is an NMOS sink (4/1) that works against a fixed 8 uA pull-up on the bus. A 0.29 pF
+Miller capacitor from the bus, with a switched zero resistor, keeps it stable for 0.15 to
+0.7 pF of bus. The window lasts about 0.5 us, much longer than the precharge itself,
+because the unit gates keep pushing charge onto the bus while the channel's output slews.
+Closing the main switch earlier would hand that current to the string.
+
+Between code changes the tail and the pull-up are off and the sink is stacked off by its
+foot device, so the follower draws only leakage. A fine-code change within a segment moves
+no bus and never starts the timer. A select that rises during a window starts it again. At
+a DC operating point the timer sits charged and every selected main switch is closed, as
+bench transfer needs. The sizes and the reason for each are in scripts/tapsel.py, which
+writes spice/tapsel.spice.
+
+The timing was probed by hand on the crosstalk bench's case with A moving and B held at
+1008 (bus A, full-scale step up and down), at typical and slow:
+
+======================================================  =============  =============
+Quantity (step up / step down)                          typical        slow
+======================================================  =============  =============
+change pulse (select to late)                           8.6 ns         11.9 ns
+window (busy high)                                      478 ns         592 ns
+bus above its sense line before the main switch closes  0.59/0.07 mV   1.26/0.70 mV
+output to its final value when the main switch closes   -6.8/+1.4 mV   -13.8/+2.2 mV
+======================================================  =============  =============
+
+The slow window still leaves static sweeps their settling. In a hand run at slow of the
+static harness, codes 30 to 33 held 1 us each and read 20 ns before the next code as in
+bench low_codes, the window at the segment crossing (31 to 32) lasted 0.59 us, the bus sat
+0.65 mV above its tap until the main switch closed, and code 32 read within 0.003 LSB of
+its value after a 5 us hold.
+
+Bench crosstalk gives these figures (held-line peak per case, LSB). The held line never
+left the 1 LSB band, so its recovery time is 0 at every corner.
+
+===========================  ===========  ===========  ===========
+Case                         typical      slow         fast
+===========================  ===========  ===========  ===========
+A moves, B held at 16        +0.548       +0.480       +0.652
+A moves, B held at 512       +0.356       +0.319       +0.410
+A moves, B held at 1008      -0.345       -0.352       -0.346
+B moves, A held at 16        +0.548       +0.480       +0.652
+B moves, A held at 512       +0.356       +0.319       +0.410
+B moves, A held at 1008      -0.345       -0.352       -0.346
+settle_b                     0.663 us     0.859 us     0.492 us
+tap area                     26.4 mV ns   32.6 mV ns   25.1 mV ns
+===========================  ===========  ===========  ===========
+
+Each channel settles its own full-scale step about 25 ns later than the bare structure
+did (0.640 us at typical, and 0.832 us at slow in a hand run of one case). The tap area
+is still over the plan's 25 mV ns. By estimate most of it is the sense line's own charge, about 10 fC, at the new
+tap. The row judges the held line, which stays within 0.65 LSB.
+
+Power-down leakage of one tap selector, by hand at fast (1.32 V, 85 C), bus clamps on,
+string open. The macro holds two.
+
+===========================================  ==================  ===================  =====================
+Tap selector                                 selects at VDD/2    selects at 0 V       active, codes held
+===========================================  ==================  ===================  =====================
+mirror buses, no precharge (before)          14.5 nA             8.2 nA               22.9 nA
+precharge v10                                137.5 nA            131.2 nA             146.1 nA
+precharge v11 (committed)                    85.3 nA             79.0 nA              97.0 nA
+===========================================  ==================  ===================  =====================
+
+Each recorded attempt, with the bench and corner of its figure (held-line peak):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Bench and corner
+     - Peak
+   * - bare structure, mirror buses and no precharge
+     - crosstalk, typical, B held at 1008
+     - -4.50 LSB
+   * - v3b: a window per tap (four 0.15/10 PMOS in series into 7 x 7 um of MIM), the
+       taps' windows wired onto one line that enables the follower
+     - one case by hand (A moves, B held at 1008), typical and fast
+     - -0.31 and -0.33 LSB
+   * - v10: one timer per bus (0.46 pF) and a 10 ns late delay per tap in place of the
+       per-tap window
+     - the same case, typical and fast; A moves with B at 16 and B moves with A at 512,
+       typical
+     - -0.31 and -0.33 LSB; +0.55 and +0.36 LSB
+   * - v11: the main switch's NOR PMOS drawn 0.15/1 in place of 0.3/0.13 and the timer's
+       discharge device 0.5 um wide, for power-down leakage (committed)
+     - crosstalk, all six cases, typical, slow and fast
+     - +0.55, +0.48 and +0.65 LSB (worst case, the channel held at 16)
+
+The hand runs of v3b and v10 used the deck as it was before its operating point came from
+a ramped transient and before its 10 ns maximum step.
+
+The planted fault precharge (tests/faults/precharge.patch) deletes the timer's discharge
+device on both buses, so busy never rises, the followers stay off and each main switch
+closes as soon as its late delay runs out. At typical the held line then
+moved -5.04 LSB (B at 1008), -2.91 LSB (512) and +2.97 LSB (16).
+
+No slow figure from the first hand runs (crosstalk case decks, slow)
+   The slow runs of v2 and v3a stopped on a quoting error in the hand-run script, and
+   v8's slow run found no operating point: gmin stepping, source stepping and the
+   transient operating point all failed, with "timestep too small" at vrefp. The bench
+   has since taken its operating point from a ramped transient (optran), and with it
+   every slow case of v11 ran.
+
+Power-down leakage nine times the old selector's (hand run, fast)
+   v10 leaked 137.5 nA a selector in power-down. Its main-switch NOR had 0.3/0.13 PMOS,
+   and the one in series that is off in power-down leaked across the whole supply at
+   every tap. v11 draws them 0.15/1, which brought the selector to 85.3 nA. Two selectors
+   add about 0.14 uA to the macro against the old ones, under the 1 uA of the pd row.
+
+Bench crosstalk over its 30 minutes at slow with three runs at a time (hand runs)
+   A slow case took 18 to 24 minutes on the shared machine, against about 5 at typical,
+   so six cases three at a time ran past the bench's limit and the slow figures above
+   were taken with a longer one. The bench itself starts all six at once, and its limit
+   is now 60 minutes (30 for crosstalk_quick).
+
+
 Model
 -----
 
