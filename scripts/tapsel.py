@@ -191,8 +191,19 @@ def netlist(sizes):
         "cbusb busb vss 50f $ as bus A",
         f"csensea sensea vss {sizes['sense_wire_ff']:g}f $ about 180 um beside the tap switches",
         f"csenseb senseb vss {sizes['sense_wire_ff']:g}f $ as sense A",
-        ".ends tapsel",
     ]
+
+    lines += ["", "* DC paths"]
+    lines += [
+        "* While a follower is off, its zero, sink and common nodes hang between off devices, and",
+        "* the DC code sweep of bench transfer lost its way at code 115. 1 Gohm gives each a DC",
+        "* path. It is a simulation aid, not a drawn device. It carries at most 1.3 nA, and with",
+        "* the Miller capacitor its time constant is 0.29 ms, far beyond any bench.",
+    ]
+    for bus in "ab":
+        lines += [f"rdc{node}{bus} {node}{bus} {rail} 1g $ simulation aid, a DC path for the operating point"
+                  for node, rail in (("zero", f"first{bus}"), ("sink", "vss"), ("common", "vdd"))]
+    lines.append(".ends tapsel")
     return "\n".join(lines) + "\n"
 
 

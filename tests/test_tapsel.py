@@ -15,7 +15,7 @@ def test_committed_netlist_is_generated():
 
 def test_every_device_gives_its_reason():
     body = tapsel.netlist(tapsel.SIZES).split(".subckt", 1)[1]
-    devices = [line for line in body.splitlines() if line[:1] in ("x", "c")]
+    devices = [line for line in body.splitlines() if line[:1] in ("x", "c", "r")]
     assert devices
     assert all(" $ " in line for line in devices)
 
