@@ -275,9 +275,12 @@ with a ring of dummies, the tail-line diodes below and the interdigitated mirror
 Open items
 ----------
 
-The offset sigma above is the only figure that misses its limit, and it is a stretch
-row. Only the unit-pair array is drawn; the other blocks are simulated as their
-schematics. The NMOS mirror's mismatch is not in the model, which is a likely cause of
+The 2x span mode of the specification's later work is not built yet. Only the unit-pair
+array is drawn; the other blocks are simulated as their schematics. Each tap selector
+carries six 1 Gohm resistors on inner nodes of its two bus followers, which float while
+a follower is off. They give the DC sweeps an operating point, carry no current that a
+figure here can see, and are a simulation aid: the layout will hold no such resistor,
+and the drawn selector needs its own answer (a keeper or a clamp) for those nodes. The NMOS mirror's mismatch is not in the model, which is a likely cause of
 the remaining 0.02 to 0.03 LSB between the model and the transistors. No static timing
 check covers the clock gate of the sequencer (gclk = CLK | READY), which is safe
 because READY changes only while CLK is high.
