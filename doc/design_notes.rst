@@ -482,6 +482,16 @@ device on both buses, so busy never rises, the followers stay off and each main 
 closes as soon as its late delay runs out. At typical the held line then
 moved -5.04 LSB (B at 1008), -2.91 LSB (512) and +2.97 LSB (16).
 
+Operating point lost at code 115 with the followers (bench transfer, typical)
+   With the precharge in, the range of codes 0 to 340 stopped at code 115 with no
+   operating point. While a follower is off, its tail node (common), the node between its
+   sink and the sink's foot device, and the zero resistor's node float on off devices and
+   a capacitor, the failure of channel B's sink lines in the static harness again. A 1
+   Gohm resistor from each to a nearby rail let every range of the sweep run to its end.
+   They carry no current a figure can see (the nodes sit at their rails, and 1 Gohm on
+   0.29 pF is 0.3 ms against microseconds of any window). They are a simulation aid and
+   stay out of any layout, which needs a keeper or clamp on those nodes instead.
+
 No slow figure from the first hand runs (crosstalk case decks, slow)
    The slow runs of v2 and v3a stopped on a quoting error in the hand-run script, and
    v8's slow run found no operating point: gmin stepping, source stepping and the
