@@ -69,6 +69,37 @@ same corner. The datasheet (`doc/datasheet.rst`) has the same table with its cur
 | Worst hold slack after routing, same (ns) | 0 | 0.124 | | | stock flow | met |
 | Routing violations | 0 | 0 | | | stock flow | met |
 
+### Two channels
+
+The table above is the one-channel macro's. With channel B and the precharged tap
+selector in (commit 5f651ff), these figures come from its clean-clone CI run where that
+run had reached them when this page was written, and otherwise from `signoff sim` runs
+of the named bench at one corner on commit 7355324 (same circuit less the simulation
+aids of `doc/design_notes.rst`, which carry no current in a transient).
+
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| Crosstalk, held line's worst peak, 6 cases (LSB) | 1 | 0.548 | 0.480 | 0.652 | bench crosstalk, signoff sim |
+| Channel B settling, 0.15 to 0.45 V (us) | 2 | 0.663 | 0.859 | 0.492 | bench crosstalk, signoff sim |
+| Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.55 | | | CI run of 5004f64 (mirror as now, bare selector) |
+| Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 0.934 | | | CI run of 5004f64 |
+| Fine-segment INL, highest segment (LSB) | 0.5 | 0.0257 | 0.0310 | 0.0276 | CI run of 5f651ff |
+| Settling of the 0.15 to 0.45 V step, B on at 512 (us) | 2 | 0.632 | 0.826 | 0.479 | CI run of 5f651ff |
+| Wake-up to 1 LSB, B on (us) | 5 | 1.93 | 1.90 | 2.27 | CI run of 5f651ff |
+| INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB) | 0.5 | 0.170 | 0.143 | 0.345 | CI run of 5f651ff |
+| Output error when READY rises (LSB) | 1 | 0.0014 | 0.0010 | 0.0026 | CI run of 5f651ff |
+| Phase margin, worst of codes 0, 512, 1023 (deg) | 55 | 72.7 | 73.4 | 70.8 | CI run of 5f651ff |
+| Active VDD current, both channels at 512 (uA) | 100 | 67.5 | | | CI run of 5f651ff |
+| Same, ENB low (uA) | | 35.5 | | | CI run of 5f651ff |
+| READY after a second release (us) | 5 | 3.92 | 4.02 | 3.92 | CI run of 5f651ff (typical), signoff sim (slow, fast, commit 82bd854) |
+| Power-down VDD current, B's code pins toggling (uA) | 1 | | | 0.334 | CI run of 5f651ff |
+| Model against transistors, worst of 5 samples (LSB) | 0.1 | 0.0275 | 0.054 | 0.0315 | CI run of 5f651ff (typical, fast), signoff sim (slow, commit 82bd854) |
+
+The precharge raised the INL read after wake-up from 0.068, 0.053 and 0.114 LSB to the
+figures above; they stay within the row, and the cause is not yet found. The fault
+precharge (the timer's discharge device deleted) moved the held line 5.04 LSB at
+typical in bench crosstalk.
+
 Configuration pairs passes DRC (the kit's KLayout deck, zero errors), LVS and its
 row. Every planted fault was caught in that run: a Miller capacitor of 35.5 um square
 in place of 53.5 um fails the phase margin, every string segment at the kit's minimum
