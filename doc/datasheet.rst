@@ -225,6 +225,74 @@ capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs).
      - 1.000
      - schematic
 
+With channel B and the precharged tap selector in, these figures changed or are new.
+Bench crosstalk figures come from ``signoff sim`` runs at one corner on commit 7355324,
+the others from the named CI run; ``README.md`` has the whole list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run
+   * - Crosstalk, held line's worst peak over six cases (LSB)
+     - 1
+     - 0.548
+     - 0.480
+     - 0.652
+     - bench crosstalk
+   * - Channel B settling, 0.15 to 0.45 V (us)
+     - 2
+     - 0.663
+     - 0.859
+     - 0.492
+     - bench crosstalk
+   * - Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV)
+     - 2.1
+     - 1.55
+     -
+     -
+     - CI run of 5004f64
+   * - Midscale offset sigma, 30 samples, 1.14 V (mV)
+     - 1.5 (stretch)
+     - 0.934
+     -
+     -
+     - CI run of 5004f64
+   * - INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB)
+     - 0.5
+     - 0.170
+     - 0.143
+     - 0.345
+     - CI run of 5f651ff
+   * - Settling of the 0.15 to 0.45 V step, B on (us)
+     - 2
+     - 0.632
+     - 0.826
+     - 0.479
+     - CI run of 5f651ff
+   * - Active VDD current, both channels at 512 (uA)
+     - 100
+     - 67.5
+     -
+     -
+     - CI run of 5f651ff
+   * - Same, ENB low (uA)
+     -
+     - 35.5
+     -
+     -
+     - CI run of 5f651ff
+   * - Power-down VDD current, B's code pins toggling (uA)
+     - 1
+     -
+     -
+     - 0.334
+     - CI run of 5f651ff
+
 Limits without a qualifier are maxima. The offset sigma misses its stretch limit of
 1.5 mV. The same 30 samples on the schematic array gave 1.38 mV and another draw of 30
 on the extraction 1.21 mV, so the figure lies within the spread of a 30-sample sigma;
