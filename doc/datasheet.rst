@@ -293,12 +293,12 @@ the others from the named CI run; ``README.md`` has the whole list.
      - 0.334
      - CI run of 5f651ff
 
-Limits without a qualifier are maxima. The offset sigma misses its stretch limit of
-1.5 mV. The same 30 samples on the schematic array gave 1.38 mV and another draw of 30
-on the extraction 1.21 mV, so the figure lies within the spread of a 30-sample sigma;
-no design change has been tried for it. At 1.14 V the unit pairs alone give a sigma of
-1.16 mV each at slow (model fit), and averaged over 32 units they add only about
-0.2 mV, so by this estimate the mirror load holds the largest share.
+Limits without a qualifier are maxima. The one-channel table's offset sigma (1.61 mV)
+missed its stretch limit; with the mirror load enlarged to 36 um^2 a device and drawn
+ABBAABBA, the same row gave 0.934 mV on the two-channel macro. At the lower current
+density the mirror diode sits up to 60 mV below x, which adds about 3 mV of systematic
+offset at fast (4.0 mV with no mismatch against 1.0 mV before). No row judges it, and
+the difference between the channels cancels it.
 
 The logic passes its self-checking testbench on the RTL and on the gate-level netlist
 with no failure, and after the stock OpenROAD flow it has 37.8 ns of setup slack and
