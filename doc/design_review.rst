@@ -102,7 +102,7 @@ deck of its review. The last column names the run that now covers each case.
      - Rows settling, wake_up, function and ready_error (bench top, three corners)
        and active_current (bench active, typical), all run to the end in the CI
        run of commit 445e999; row logic_bench (bench rtl), no failure at RTL or
-       gate level in the CI run of @RUN@.
+       gate level in the CI run of commit 5004f64.
    * - R10
      - Two channels on one string, unity mode, B held at 1008 while A steps 0 to
        1023: bus A takes about 0.165 pC of unit-gate charge from tap 32, and B's
@@ -114,11 +114,16 @@ deck of its review. The last column names the run that now covers each case.
      - Rows crosstalk and settle_b (bench crosstalk, both channels moving in turn
        with the other held at 16, 512 and 1008, three corners), and the planted
        fault precharge (bench crosstalk_quick). The bare structure moved the held
-       line by 4.50 LSB at typical; @R10@
+       line by 4.50 LSB at typical; with the precharge the worst case gave 0.548, 0.480
+       and 0.652 LSB at typical, slow and fast (signoff sim of bench crosstalk on
+       commit 7355324), and with the planted fault 5.04 LSB at typical.
    * - R12
      - CI with the later items: channel B in every bench roughly doubles each
        bench's devices, about 40 to 50 minutes on 8 cores against 30.
      - medium
      - Channel B only in the benches whose figure depends on it (top, active, pd,
        crosstalk, offset), each new bench's cost measured on one corner first.
-     - The CI run's wall time: @R12@
+     - The CI run's wall time. The run of commit 5004f64 took 69 minutes on 8 cores.
+       That of 5f651ff was still running after 45 minutes when this was written,
+       so the 30-minute aim is not met; bench crosstalk alone is 18 runs of 2 to
+       20 minutes, and channel B doubled the whole-macro benches.
