@@ -252,16 +252,16 @@ the others from the named CI run; ``README.md`` has the whole list.
      - bench crosstalk
    * - Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV)
      - 2.1
-     - 1.55
+     - 1.67
      -
      -
-     - CI run of 5004f64
+     - CI run of 5f651ff
    * - Midscale offset sigma, 30 samples, 1.14 V (mV)
      - 1.5 (stretch)
-     - 0.934
+     - 1.15
      -
      -
-     - CI run of 5004f64
+     - CI run of 5f651ff
    * - INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB)
      - 0.5
      - 0.170
@@ -295,7 +295,8 @@ the others from the named CI run; ``README.md`` has the whole list.
 
 Limits without a qualifier are maxima. The one-channel table's offset sigma (1.61 mV)
 missed its stretch limit; with the mirror load enlarged to 36 um^2 a device and drawn
-ABBAABBA, the same row gave 0.934 mV on the two-channel macro. At the lower current
+ABBAABBA, the same row gave 0.934 mV on the two-channel macro, and 1.15 mV with the
+precharged selector (CI run of 5f651ff). At the lower current
 density the mirror diode sits up to 60 mV below x, which adds about 3 mV of systematic
 offset at fast (4.0 mV with no mismatch against 1.0 mV before). No row judges it, and
 the difference between the channels cancels it.

@@ -81,8 +81,10 @@ aids of `doc/design_notes.rst`, which carry no current in a transient).
 |---|---|---|---|---|---|
 | Crosstalk, held line's worst peak, 6 cases (LSB) | 1 | 0.548 | 0.480 | 0.652 | bench crosstalk, signoff sim |
 | Channel B settling, 0.15 to 0.45 V (us) | 2 | 0.663 | 0.859 | 0.492 | bench crosstalk, signoff sim |
-| Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.55 | | | CI run of 5004f64 (mirror as now, bare selector) |
-| Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 0.934 | | | CI run of 5004f64 |
+| Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.67 | | | CI run of 5f651ff |
+| Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 1.15 | | | CI run of 5f651ff (0.934 in that of 5004f64, bare selector) |
+| Output noise, 1 kHz to 1 MHz (uV rms) | 150 (stretch) | 49.8 | 48.4 | 51.2 | CI run of 5f651ff |
+| Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | CI run of 5f651ff |
 | Fine-segment INL, highest segment (LSB) | 0.5 | 0.0257 | 0.0310 | 0.0276 | CI run of 5f651ff |
 | Settling of the 0.15 to 0.45 V step, B on at 512 (us) | 2 | 0.632 | 0.826 | 0.479 | CI run of 5f651ff |
 | Wake-up to 1 LSB, B on (us) | 5 | 1.93 | 1.90 | 2.27 | CI run of 5f651ff |
