@@ -2,4 +2,8 @@ Cruvia fine-segment INL over the highest segment
 .include common/static.spice
 .include common/hold_codes.spice
 .include common/fine_sweep.spice
+
+* measure.held runs this deck, and again at a 20 and a 10 ns maximum step where ngspice
+* stops at a code edge near 1e-20 s (see doc/design_notes.rst).
+.tran 10n 32u 0 50n
 .end

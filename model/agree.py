@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import linearity, print_figures
+from measure import held as held_sweep, linearity, print_figures
 
 from . import ModelError, dac, spice, table
 from .bench import unit_source
@@ -22,9 +22,8 @@ HELD_PROCESSES = {"ss"}
 # Maximum steps of the held sweep, tried in turn. ngspice 45 stops some runs at a code
 # edge with "timestep too small" near 1e-20 s (OSDI devices restart from a diverged
 # Newton iterate), and which edge depends on the step; a run stopped so is run again.
-HELD_STEPS_NS = (50, 20, 10)
+HELD_STEPS_NS = held_sweep.STEPS_NS
 HELD_TRAN = re.compile(r"(?m)^\.tran 10n 32u 0 \S+$")
-STALL = re.compile(r"(?i)timestep too small;.*timestep = ([-+0-9.eE]+)")
 PAIRS = f"{CHANNEL}.xpairs"
 
 
@@ -96,14 +95,7 @@ def held_deck(body, step_ns):
     return HELD_TRAN.sub(f".tran 10n 32u 0 {step_ns:g}n", body)
 
 
-def stalled(log):
-    """Whether a run stopped at a step near 1e-20 s, the OSDI failure rather than the circuit's."""
-    try:
-        text = Path(log).read_text(errors="replace")
-    except OSError:
-        return False
-    match = STALL.search(text)
-    return bool(match) and float(match.group(1)) < 1e-18
+stalled = held_sweep.stalled
 
 
 def held_codes(vectors):

@@ -469,14 +469,3 @@ def test_held_deck_sets_the_maximum_step():
     assert agree.held_deck(body, 20) == "x\n.tran 10n 32u 0 20n\ny\n"
     with pytest.raises(ModelError, match="exactly one"):
         agree.held_deck("x\n.tran 10n 16u 0 50n\n", 20)
-
-
-def test_stalled_tells_the_tiny_step_from_other_stops(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text('doAnalyses: TRAN:  Timestep too small; time = 2.70063e-05, timestep = 2.5e-20: trouble with node "vrefp"\n')
-    assert agree.stalled(log)
-    log.write_text('doAnalyses: TRAN:  Timestep too small; time = 2.7e-05, timestep = 1e-15: trouble with node "out"\n')
-    assert not agree.stalled(log)
-    log.write_text("Error: no such vector v(line)\n")
-    assert not agree.stalled(log)
-    assert not agree.stalled(tmp_path / "missing.log")
