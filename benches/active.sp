@@ -2,14 +2,14 @@ Cruvia supply current at midscale after READY, then power-down and a second wake
 .include common/wake.spice
 
 * Second-order Gear: no flip-flop is left in the matrix, so the first-order setting of the
-* configuration is not needed here.
-.option maxord=2
+* configuration is not needed here. KLU: bench active took 32.6 minutes at typical against
+* 37.5 with Sparse (pulse clock, idle machine).
+.option maxord=2 klu
 
 * supply ramp with PD high, released at 0.5 us, back in power-down from 5.3 us to 6.3 us,
 * released again; code 512 on both channels. ENB is high for the first wake and falls
 * at 5.8 us, inside the power-down, so the second wake runs with channel B parked.
 vpd_source pd_bench 0 pwl(0 0 0.3u {vdd} 0.5u {vdd} 0.501u 0 5.3u 0 5.301u {vdd} 6.3u {vdd} 6.301u 0)
-vclk_source clk_bench 0 pulse(0 {vdd} 0.32u 1n 1n 49n 100n)
 vcode0 codes0 0 0
 vcode1 codes1 0 0
 vcode2 codes2 0 0

@@ -6,6 +6,10 @@ vcode ncode 0 0
 * The fb gates draw no current, so one series voltage injection gives the loop gain.
 vinject fb out dc 0 ac 1
 
+* KLU, as in the transient benches: at slow it gave the phase margin of Sparse (73.38
+* degrees); see doc/design_notes.rst.
+.option klu
+
 .control
 * Each code's operating point comes from a 6 us transient with the supplies ramped over
 * 2 us. Newton from the previous code's solution has landed in a wrong state, and gmin and

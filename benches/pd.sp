@@ -28,6 +28,9 @@ vcodeb8 codesb8 0 pulse(0 {vdd} 1u 1n 1n 2u 4u)
 vcodeb9 codesb9 0 pulse(0 {vdd} 3u 1n 1n 2u 4u)
 
 * The switched rail discharges through leakage first, so average late in the run.
+* KLU, as in the other transient benches: at fast it gave the current of Sparse
+* (0.3341 uA); see doc/design_notes.rst.
+.option klu
 .tran 5n 10u 0 50n uic
 .meas tran ivdd avg i(vsupply) from=6u to=10u
 .meas tran ivdd_ua param='-ivdd * 1e6'

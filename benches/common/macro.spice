@@ -12,8 +12,11 @@ rrefn refn_bench vrefn 500
 crefp vrefp 0 1p
 crefn vrefn 0 1p
 
-* 10 MHz clock with 1 ns edges
+* 10 MHz clock with 1 ns edges into the sequencer's kit cells, through the pin's source
+* resistance and capacitance
 vclk_source clk_bench 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
+rclk clk_bench clk 100
+cclk clk 0 50f
 .include pins.spice
 
 xdut vdd 0 vrefp vrefn out outb code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

@@ -2,10 +2,8 @@
 * Every pin has some capacitance: a node fed through a resistor onto bare PSP gates stalls
 * the transient step control at a clock edge.
 
-rclk clk_bench clk 100
 rpd pd_bench pd 1k
 cpd pd 0 50f
-cclk clk 0 50f
 .include code_pins.spice
 renb enb_bench enb 1k
 cenb enb 0 50f
