@@ -1,8 +1,9 @@
 """Bench crosstalk: one channel steps 0 to 1023 and back while the other holds a code.
 
-Six runs side by side, channel A or B moving and the other holding 16, 512 or 1008. The
-held line's deviation is taken from its mean over the 100 ns before each edge of the
-step; the moving line's settling is taken as in bench top."""
+Two runs side by side, channel A moving in one and B in the other. In each the held
+channel holds 16, 512 and 1008 in turn, and the moving channel steps once at each. The held
+line's deviation is taken from its mean over the 100 ns before each edge of the step; the
+moving line's settling is taken as in bench top."""
 
 import argparse
 import re
@@ -13,8 +14,9 @@ from . import linearity, parallel, print_figures, settling, wrdata
 
 LSB = linearity.NOMINAL_LSB
 HELD_CODES = (16, 512, 1008)
-CASES = [(moving, held) for moving in "ab" for held in HELD_CODES]
-CASE_LINE = re.compile(r"(?m)^\.param a_moves=[01] held=\d+[ \t]*$")
+MOVING = ("a", "b")
+CASES = [(moving, held) for moving in MOVING for held in HELD_CODES]
+RUN_LINE = re.compile(r"(?m)^\.param a_moves=[01][ \t]*$")
 BEFORE = 100e-9
 TAPS = ("vt0", "vt16", "vt31", "vt32")
 
@@ -27,22 +29,42 @@ def case_name(moving, held):
     return f"{moving}_moves_{'b' if moving == 'a' else 'a'}{held}"
 
 
-def case_list(text):
-    """[(moving, held)] from folder names with commas between them."""
-    names = {case_name(*case): case for case in CASES}
+def run_name(moving):
+    return f"{moving}_moves"
+
+
+def moving_list(text):
+    """Moving channels from a list with commas between them, as 'a,b'."""
     chosen = [name.strip() for name in text.split(",") if name.strip()]
-    unknown = [name for name in chosen if name not in names]
-    if unknown or not chosen:
-        raise argparse.ArgumentTypeError(f"unknown case {', '.join(unknown) or '(none given)'}; "
-                                         f"the cases are {', '.join(names)}")
-    return [names[name] for name in chosen]
+    unknown = [name for name in chosen if name not in MOVING]
+    if unknown or not chosen or len(set(chosen)) != len(chosen):
+        raise argparse.ArgumentTypeError(f"not a list of moving channels: {text!r}; the channels are a and b")
+    return chosen
 
 
-def step_edges(times, step):
-    """The rising and the falling edge of the step, at half its height."""
-    rise = settling.crossing(times, step, 0.5, rising=True)
-    fall = settling.crossing(times, step, 0.5, rising=False, after=rise)
-    return [rise, fall]
+def step_edges(times, step, count=len(HELD_CODES)):
+    """(rise, fall) of each of count steps, in order, at half their height.
+
+    A missing edge is an error, and so is a further rise after the last step."""
+    pairs, after = [], None
+    for _ in range(count):
+        rise = settling.crossing(times, step, 0.5, rising=True, after=after)
+        after = settling.crossing(times, step, 0.5, rising=False, after=rise)
+        pairs.append((rise, after))
+    try:
+        extra = settling.crossing(times, step, 0.5, rising=True, after=after)
+    except settling.SettlingError:
+        return pairs
+    raise CrosstalkError(f"a step beyond the {count} expected rises at {extra:g} s")
+
+
+def held_change(times, held, after):
+    """The first time after `after` at which the held code differs from its value there; the end if none."""
+    start = next((index for index, time in enumerate(times) if time >= after), None)
+    if start is None:
+        raise CrosstalkError(f"no sample at or after {after:g} s")
+    code = round(held[start])
+    return next((time for time, value in zip(times[start:], held[start:]) if round(value) != code), times[-1])
 
 
 def deviation(times, values, edge, stop):
@@ -78,22 +100,30 @@ def tap_area(times, values, edge, stop):
     return sum((t1 - t0) * (a0 + a1) / 2 for (t0, a0), (t1, a1) in zip(window, window[1:]))
 
 
-def case_figures(table, moving):
-    """Worst deviation (LSB, signed), recovery (s), settling of the moving line (s) and tap area (V s) of one run."""
+def run_figures(table, moving):
+    """{held code: worst deviation (LSB, signed), recovery (s), settling of the moving line (s), tap area (V s)} of one run.
+
+    The held code must be the one expected at both edges of its step."""
     column = lambda name: wrdata.column(table, name)
     times = column("time")
     moving_line = column("vline" if moving == "a" else "vlineb")
     held_line = column("vlineb" if moving == "a" else "vline")
-    edges = step_edges(times, column("vstep"))
-    stops = edges[1:] + [times[-1]]
-    peaks, recoveries, settles, areas = [], [], [], []
-    for edge, stop in zip(edges, stops):
-        peak, recovery = deviation(times, held_line, edge, stop)
-        peaks.append(peak / LSB)
-        recoveries.append(recovery)
-        settles.append(settling.settle_time(times, moving_line, edge, stop, LSB))
-        areas += [tap_area(times, column(tap), edge, stop) for tap in TAPS]
-    return {"peak": max(peaks, key=abs), "recovery": max(recoveries), "settle": max(settles), "area": max(areas)}
+    held = column("vheld")
+    found = {}
+    for expected, (rise, fall) in zip(HELD_CODES, step_edges(times, column("vstep"))):
+        codes = {round(settling.final_value(times, held, edge - BEFORE, edge, share=1.0)) for edge in (rise, fall)}
+        if codes != {expected}:
+            raise CrosstalkError(f"the held code is {sorted(codes)} at the step at {rise:g} s, not {expected}")
+        peaks, recoveries, settles, areas = [], [], [], []
+        for edge, stop in ((rise, fall), (fall, held_change(times, held, fall))):
+            peak, recovery = deviation(times, held_line, edge, stop)
+            peaks.append(peak / LSB)
+            recoveries.append(recovery)
+            settles.append(settling.settle_time(times, moving_line, edge, stop, LSB))
+            areas += [tap_area(times, column(tap), edge, stop) for tap in TAPS]
+        found[expected] = {"peak": max(peaks, key=abs), "recovery": max(recoveries), "settle": max(settles),
+                           "area": max(areas)}
+    return found
 
 
 def figures(results, cases=CASES):
@@ -125,29 +155,31 @@ def check_limit(found, limit):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.crosstalk", description=__doc__)
-    parser.add_argument("deck", type=Path, help="crosstalk deck with a line .param a_moves=N held=M")
-    parser.add_argument("--jobs", type=int, default=len(CASES), help="runs side by side, one ngspice each")
+    parser.add_argument("deck", type=Path, help="crosstalk deck with a line .param a_moves=N")
+    parser.add_argument("--jobs", type=int, default=len(MOVING), help="runs side by side, one ngspice each")
     parser.add_argument("--out", type=Path, help="folder of the runs (default $SIGNOFF_DIR)")
-    parser.add_argument("--cases", type=case_list, default=CASES,
-                        help="only these runs, named as their folders with commas between them (a_moves_b1008,...)")
+    parser.add_argument("--moving", type=moving_list, default=list(MOVING),
+                        help="only the runs with these channels moving, with commas between them (default a,b)")
     parser.add_argument("--limit", type=float,
                         help="exit with 1 when the held line moves further than this (LSB), for a short check")
     args = parser.parse_args(argv)
-    cases = args.cases
     try:
         header, netlist = (parallel.needed(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
         out = args.out or Path(parallel.needed("SIGNOFF_DIR"))
         jobs = []
-        for moving, held in cases:
-            text = parallel.variant(args.deck, CASE_LINE, f".param a_moves={int(moving == 'a')} held={held}",
-                                    header, netlist, case_name(moving, held).replace("_", " "))
-            jobs.append((out / case_name(moving, held), text, ["crosstalk.dat"]))
+        for moving in args.moving:
+            text = parallel.variant(args.deck, RUN_LINE, f".param a_moves={int(moving == 'a')}",
+                                    header, netlist, f"{moving} moving")
+            jobs.append((out / run_name(moving), text, ["crosstalk.dat"]))
         runs = parallel.run(jobs, args.jobs)
         failed = [f"{folder.name}: {problem}" for folder, problem in runs if problem]
         if failed:
             raise CrosstalkError("; ".join(failed))
-        results = {case: case_figures(wrdata.read(folder / "crosstalk.dat"), case[0]) for case, (folder, _) in zip(cases, runs)}
-        found = figures(results, cases)
+        results = {}
+        for moving, (folder, _) in zip(args.moving, runs):
+            for held, figures_of_case in run_figures(wrdata.read(folder / "crosstalk.dat"), moving).items():
+                results[(moving, held)] = figures_of_case
+        found = figures(results, [(moving, held) for moving in args.moving for held in HELD_CODES])
         print_figures(found)
         check_limit(found, args.limit)
     except (CrosstalkError, parallel.RunError, settling.SettlingError, wrdata.DataError, OSError) as error:

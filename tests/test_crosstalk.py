@@ -84,66 +84,118 @@ def test_reference_is_the_level_before_the_edge():
     assert peak == pytest.approx(3 * LSB, rel=1e-3)
 
 
+RISES = (0.2e-6, 5.7e-6, 11.2e-6)
+FALLS = (2.2e-6, 7.7e-6, 13.2e-6)
+CHANGES = (4.2e-6, 9.7e-6)
+STOP = 15.2e-6
+
+
+def step_wave(rises=RISES, falls=FALLS):
+    return lambda time: 1.0 if any(rise <= time < fall for rise, fall in zip(rises, falls)) else 0.0
+
+
+def held_code(time):
+    return 16 if time < CHANGES[0] else 512 if time < CHANGES[1] else 1008
+
+
 def test_step_edges_in_order():
-    grid = times()
+    grid = times(STOP)
     step = [step_wave()(time) for time in grid]
-    rise, fall = crosstalk.step_edges(grid, step)
-    assert rise == pytest.approx(0.2e-6, abs=STEP)
-    assert fall == pytest.approx(2.2e-6, abs=STEP)
+    pairs = crosstalk.step_edges(grid, step)
+    assert len(pairs) == 3
+    for (rise, fall), rise_at, fall_at in zip(pairs, RISES, FALLS):
+        assert rise == pytest.approx(rise_at, abs=STEP)
+        assert fall == pytest.approx(fall_at, abs=STEP)
 
 
 def test_step_without_a_falling_edge_fails():
-    grid = times()
-    step = [step_wave(fall_at=10e-6)(time) for time in grid]
+    grid = times(STOP)
+    step = [step_wave(falls=FALLS[:2] + (20e-6,))(time) for time in grid]
     with pytest.raises(settling.SettlingError):
         crosstalk.step_edges(grid, step)
 
 
+def test_step_beyond_the_expected_ones_fails():
+    grid = times(STOP)
+    step = [step_wave(rises=RISES + (14e-6,), falls=FALLS + (14.5e-6,))(time) for time in grid]
+    with pytest.raises(crosstalk.CrosstalkError, match="beyond"):
+        crosstalk.step_edges(grid, step)
+
+
+def test_held_change_finds_the_next_code():
+    grid = times(STOP)
+    held = [held_code(time) for time in grid]
+    assert crosstalk.held_change(grid, held, FALLS[0]) == pytest.approx(CHANGES[0], abs=STEP)
+    assert crosstalk.held_change(grid, held, FALLS[1]) == pytest.approx(CHANGES[1], abs=STEP)
+    assert crosstalk.held_change(grid, held, FALLS[2]) == grid[-1]
+
+
+# bumps of the held line at the rising edge for held codes 16, 512 and 1008, in LSB; the
+# falling edge bumps half as much the other way
+HEIGHTS = (3.0, -1.5, 2.0)
+
+
+def held_line(heights=HEIGHTS):
+    """Held line: a level for each held code, settling in 50 ns after each change, and its bumps."""
+    bumps = [bump(rise, height * LSB) for rise, height in zip(RISES, heights)]
+    bumps += [bump(fall, -height * LSB / 2) for fall, height in zip(FALLS, heights)]
+    levels = settling_line(CHANGES, low=0.155, high=0.3)
+
+    def value(time):
+        level = levels(time) if time < CHANGES[1] else 0.3 + (0.445 - 0.3) * (1 - math.exp(-(time - CHANGES[1]) / 50e-9))
+        return level + sum(one(time) - 0.3 for one in bumps)
+    return value
+
+
 def table(line_a, line_b):
-    grid = times()
-    edges = (0.2e-6, 2.2e-6)
-    tap = bump(0.2e-6, 0.02)
+    grid = times(STOP)
+    tap = bump(RISES[0], 0.02)
     columns = {"time": grid, "vline": [line_a(time) for time in grid], "vlineb": [line_b(time) for time in grid],
-               "vstep": [step_wave()(time) for time in grid]}
+               "vstep": [step_wave()(time) for time in grid], "vheld": [held_code(time) for time in grid]}
     for name in crosstalk.TAPS:
         columns[name] = [tap(time) for time in grid]
-    return columns, edges
+    return columns
 
 
-def held_with_bumps(height):
-    first, second = bump(0.2e-6, height), bump(2.2e-6, -height / 2)
-    return lambda time: first(time) + second(time) - 0.3
+def moving_line():
+    return settling_line(sorted(RISES + FALLS))
 
 
 @pytest.mark.parametrize("moving", ["a", "b"])
-def test_case_reads_the_held_line_and_the_moving_one(moving):
-    # the held line bumps 3 LSB at the rising edge and -1.5 LSB at the falling one; the
-    # moving line settles with tau 50 ns, 0.3 V to 1 LSB in 50 ns x ln(1024)
-    edges = (0.2e-6, 2.2e-6)
-    held, moving_line = held_with_bumps(3 * LSB), settling_line(edges)
-    columns, _ = table(moving_line, held) if moving == "a" else table(held, moving_line)
-    found = crosstalk.case_figures(columns, moving)
-    assert found["peak"] == pytest.approx(3.0, rel=1e-3)
-    assert found["recovery"] == pytest.approx(0.15e-6, abs=2e-9)
-    assert found["settle"] == pytest.approx(50e-9 * math.log(0.3 / LSB), rel=0.02)
-    # the taps' triangles: 0.02 V over 200 ns
-    assert found["area"] == pytest.approx(0.02 * 200e-9 / 2, rel=1e-2)
+def test_run_reads_each_held_code_from_the_held_line_and_the_moving_one(moving):
+    # the moving line settles with tau 50 ns, 0.3 V to 1 LSB in 50 ns x ln(1024)
+    columns = table(moving_line(), held_line()) if moving == "a" else table(held_line(), moving_line())
+    found = crosstalk.run_figures(columns, moving)
+    assert sorted(found) == [16, 512, 1008]
+    for code, height in zip((16, 512, 1008), HEIGHTS):
+        assert found[code]["peak"] == pytest.approx(height, rel=1e-3)
+        assert found[code]["settle"] == pytest.approx(50e-9 * math.log(0.3 / LSB), rel=0.02)
+    # 3 LSB falls to 0 over 150 ns, so it is back inside 1 LSB 50 + 100 ns after the edge
+    assert found[16]["recovery"] == pytest.approx(0.15e-6, abs=2e-9)
+    # the taps' triangle, 0.02 V over 200 ns, is at the first step only
+    assert found[16]["area"] == pytest.approx(0.02 * 200e-9 / 2, rel=1e-2)
+    assert found[512]["area"] == pytest.approx(0.0, abs=1e-15)
 
 
-def test_case_with_the_lines_swapped_reads_the_other_figure():
-    edges = (0.2e-6, 2.2e-6)
-    columns, _ = table(settling_line(edges), held_with_bumps(3 * LSB))
+def test_run_with_the_lines_swapped_reads_the_other_figure():
+    columns = table(moving_line(), held_line())
     with pytest.raises(crosstalk.CrosstalkError, match="still"):
         # read the wrong way round, the moving line is taken as the held one and never comes back
-        crosstalk.case_figures(columns, "b")
+        crosstalk.run_figures(columns, "b")
 
 
-def test_case_with_a_missing_column_fails():
-    edges = (0.2e-6, 2.2e-6)
-    columns, _ = table(settling_line(edges), held_with_bumps(3 * LSB))
+def test_run_with_the_held_codes_out_of_order_fails():
+    columns = table(moving_line(), held_line())
+    columns["vheld"] = [{16: 512, 512: 16, 1008: 1008}[code] for code in columns["vheld"]]
+    with pytest.raises(crosstalk.CrosstalkError, match="not 16"):
+        crosstalk.run_figures(columns, "a")
+
+
+def test_run_with_a_missing_column_fails():
+    columns = table(moving_line(), held_line())
     del columns["vt16"]
     with pytest.raises(Exception, match="vt16"):
-        crosstalk.case_figures(columns, "a")
+        crosstalk.run_figures(columns, "a")
 
 
 def results(worst_case, worst=2.0, other=0.5):
@@ -180,23 +232,23 @@ def test_figures_without_every_case_fail():
         crosstalk.figures(found)
 
 
-def test_case_deck_sets_its_case_and_finds_its_includes():
-    deck = parallel.variant(ROOT / "benches" / "crosstalk.sp", crosstalk.CASE_LINE, ".param a_moves=0 held=1008",
-                            "/run/header.spice", "/run/cells.spice", "b moves a1008")
+def test_run_deck_sets_its_moving_channel_and_finds_its_includes():
+    deck = parallel.variant(ROOT / "benches" / "crosstalk.sp", crosstalk.RUN_LINE, ".param a_moves=0",
+                            "/run/header.spice", "/run/cells.spice", "b moving")
     lines = deck.splitlines()
-    assert lines[0].endswith(", b moves a1008")
+    assert lines[0].endswith(", b moving")
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    assert ".param a_moves=0 held=1008" in lines
-    assert ".param a_moves=1 held=16" not in lines
+    assert ".param a_moves=0" in lines
+    assert ".param a_moves=1" not in lines
     assert f".include {ROOT / 'benches' / 'common' / 'channels.spice'}" in lines
 
 
-@pytest.mark.parametrize("case_lines", ["", ".param a_moves=1 held=16\n.param a_moves=0 held=16\n"])
-def test_deck_without_exactly_one_case_line_fails(tmp_path, case_lines):
+@pytest.mark.parametrize("run_lines", ["", ".param a_moves=1\n.param a_moves=0\n"])
+def test_deck_without_exactly_one_run_line_fails(tmp_path, run_lines):
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n" + case_lines + ".tran 1n 1u\n.end\n")
+    deck.write_text("title\n" + run_lines + ".tran 1n 1u\n.end\n")
     with pytest.raises(parallel.RunError, match="exactly one"):
-        parallel.variant(deck, crosstalk.CASE_LINE, ".param a_moves=1 held=16", "h", "n", "case")
+        parallel.variant(deck, crosstalk.RUN_LINE, ".param a_moves=1", "h", "n", "run")
 
 
 def test_main_without_the_signoff_environment_fails(monkeypatch, capsys):
@@ -218,14 +270,15 @@ def test_runs_report_each_failure_in_job_order(tmp_path):
     assert runs[2][1] and "no out.dat written" in runs[2][1]
 
 
-def test_case_list_reads_folder_names_in_the_order_given():
-    assert crosstalk.case_list("b_moves_a16, a_moves_b1008") == [("b", 16), ("a", 1008)]
+def test_moving_list_reads_channels_in_the_order_given():
+    assert crosstalk.moving_list("b, a") == ["b", "a"]
+    assert crosstalk.moving_list("a") == ["a"]
 
 
-@pytest.mark.parametrize("text", ["a_moves_a16", "", " , "])
-def test_case_list_rejects_an_unknown_or_empty_list(text):
-    with pytest.raises(argparse.ArgumentTypeError, match="unknown case"):
-        crosstalk.case_list(text)
+@pytest.mark.parametrize("text", ["c", "", " , ", "a,a", "ab"])
+def test_moving_list_rejects_an_unknown_repeated_or_empty_list(text):
+    with pytest.raises(argparse.ArgumentTypeError, match="moving channels"):
+        crosstalk.moving_list(text)
 
 
 def test_figures_of_some_cases_give_only_the_moving_channel_settling():
