@@ -340,6 +340,14 @@ Agreement sweep lost at slow (bench agree, slow)
    when a run stops with a step under 1e-18 s, runs it again at 20 ns and then 10 ns. Any
    other stop, or a third one, is an error.
 
+Sweeps stopped at a code edge (fine_inl of the drawn array, low_codes; slow)
+   In the CI run of 5f651ff the fine sweep of the drawn array stopped at 11.006 us
+   ("timestep too small" at 6.25e-20 s), and a low-code run at slow with KLU stopped at
+   32.006 us, the edge into segment 1, both the failure that agree meets at slow. These
+   sweeps now run through measure.held, which runs the deck again at a 20 and then a
+   10 ns maximum step when a run stops with a step under 1e-18 s, as agree does. Any
+   other stop, or a stop at 10 ns, is an error.
+
 Whole-macro bench active too slow at a 5 ns step (bench active, slow)
    At a 20 ns maximum step the release of the logic reset stopped the run at slow and
    fast (2.5e-20 s at 0.72 us). A 5 ns step over the whole run did not finish within
@@ -353,6 +361,48 @@ Power-down bench 2.4 times slower with channel B (bench pd, fast)
    every 0.5 us or every 2 us made no difference (18 and 16 minutes on a loaded
    machine), so the cost is the second channel's devices and its decoder, which double
    the matrix.
+
+CI over an hour with the precharge (every bench; runs on an idle machine, one thread each)
+   The CI run of 5f651ff took 1 h 51 min on a machine shared with other work, and the
+   project's own CI run of it 82 minutes, against 69 for 5004f64 and 19 before the second
+   channel. Runs of that commit's decks, alone on an otherwise idle machine:
+
+   - Bench top took 24.1 minutes at typical (9910 time points) and bench active 37.5
+     (9990). Between events active took a time point every 1.5 ns, though its maximum
+     step there is 20 ns: the clock's pulse, with 1 ns edges on the pin's 100 ohm and
+     50 fF, has four corners a cycle, and after each corner ngspice cuts the step to a
+     tenth and grows it back. The clock reaches only the sequencer's RTL through a
+     bridge. Driven by a digital source (d_source) straight into the RTL, active took 11
+     minutes and 3324 time points, with the same current (67.5173 uA) and second wake
+     (3.922 against 3.923 us), but the Icarus shim printed "time reversal" once: the
+     clock's events are handed to the RTL before the analog step that contains them is
+     accepted. A 10 MHz sine straight on the pin, with no capacitor, has no corners:
+     active took 10.6 minutes and 3302 time points with KLU, 67.5174 uA and 3.963 us
+     (an edge is late by up to the 20 ns step). With Sparse the same deck stopped at
+     0.66 us with a step of 2.5e-20 s, the OSDI failure, which the pulse clock had
+     passed. Benches top and active now use the sine and KLU.
+   - KLU in place of Sparse: top 20.3 against 24.1 minutes, active 32.6 against 37.5, one
+     crosstalk case at typical 3.7 against 4.6. The low-code sweep at slow took 37
+     minutes with Sparse; with KLU every run stopped 6 ns into the step to code 32 (the
+     first tap change) at 50 and at 20 ns maximum steps. With the code bits moving in
+     2 ns in place of 20 it ran to the end in 13.2 minutes and gave the same figure
+     (0.03308 LSB both). At fast it then stopped every run at 64 us, where ncode ramped
+     from 63 to 1023 and so took the decoder through the 960 codes between, at 50, 20
+     and 10 ns; the move to 1023 now takes 1 fs. The fine sweep at slow took 5.7 minutes
+     with KLU through signoff sim. The transient benches (fine, low-code and held
+     agreement sweeps, crosstalk, top, active, pd) and loop, whose operating points are
+     transients, now run KLU; with it, signoff sim gave the same figures as the CI run
+     of 5f651ff for loop at slow (73.38 degrees) and pd at fast (0.3341 uA). The DC
+     sweeps (transfer keeps its own settings, agree at typical and fast), offset, noise
+     and startup keep Sparse.
+   - Each crosstalk run spent most of its time on its operating point, a 6 us transient
+     with the supplies ramped: 84 s at typical and 352 s at slow for the operating point
+     alone, against about 2.5 minutes for the 4.2 us transient. A plain operating point
+     took 28 s at typical with the same result (within 2 uV) but had not converged after
+     9 minutes at slow. The bench now runs two transients a corner in place of six: the
+     held channel holds 16, 512 and 1008 in turn within one run, changing 2 us after
+     each falling edge and 1.5 us before the next step, so each corner pays for two
+     operating points.
 
 
 Precharge of the tap buses

@@ -148,7 +148,11 @@ switched rail VDDL, and pwrctl, the decoder and every analog block stay transist
 Bench pd keeps the sequencer's transistor netlist, where it sits still in power-down.
 Both benches start from a 0.3 us supply ramp with PD high and no operating point
 (`uic`), since the operating point of the whole macro fails at the slow corner. PD
-must be high while VDD ramps in any use of the macro.
+must be high while VDD ramps in any use of the macro. In top and active the clock pin
+feeds only the RTL's input bridge, so the bench drives it with a 10 MHz sine, which has
+no corners to restart the time step; the bridge switches at VDD/2 at the first time
+point past each crossing, so an edge comes at most one maximum step (5 ns in top, 20 ns
+in active outside the release windows) late.
 
 The active current (bench active, midscale, READY high, clock running) is the VDD
 current of everything that is transistors there: the analog core, pwrctl, the
