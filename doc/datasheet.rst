@@ -226,8 +226,8 @@ capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs).
      - schematic
 
 With channel B and the precharged tap selector in, these figures changed or are new.
-Bench crosstalk figures come from ``signoff sim`` runs at one corner on commit 7355324,
-the others from the named CI run; ``README.md`` has the whole list.
+All come from ``bash .ci/run`` on a clean clone of commit 1d878aa, in which both
+configurations end with SIGNOFF PASS; ``README.md`` has the whole list.
 
 .. list-table::
    :header-rows: 1
@@ -240,58 +240,58 @@ the others from the named CI run; ``README.md`` has the whole list.
      - Run
    * - Crosstalk, held line's worst peak over six cases (LSB)
      - 1
-     - 0.548
-     - 0.480
-     - 0.652
-     - bench crosstalk
+     - 0.549
+     - 0.482
+     - 0.647
+     - CI run of 1d878aa
    * - Channel B settling, 0.15 to 0.45 V (us)
      - 2
-     - 0.663
-     - 0.859
-     - 0.492
-     - bench crosstalk
+     - 0.639
+     - 0.832
+     - 0.481
+     - CI run of 1d878aa
    * - Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV)
      - 2.1
      - 1.67
      -
      -
-     - CI run of 5f651ff
+     - CI run of 1d878aa
    * - Midscale offset sigma, 30 samples, 1.14 V (mV)
      - 1.5 (stretch)
      - 1.15
      -
      -
-     - CI run of 5f651ff
+     - CI run of 1d878aa
    * - INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB)
      - 0.5
      - 0.170
      - 0.143
      - 0.345
-     - CI run of 5f651ff
+     - CI run of 1d878aa
    * - Settling of the 0.15 to 0.45 V step, B on (us)
      - 2
      - 0.632
      - 0.826
      - 0.479
-     - CI run of 5f651ff
+     - CI run of 1d878aa
    * - Active VDD current, both channels at 512 (uA)
      - 100
      - 67.5
      -
      -
-     - CI run of 5f651ff
+     - CI run of 1d878aa
    * - Same, ENB low (uA)
      -
      - 35.5
      -
      -
-     - CI run of 5f651ff
+     - CI run of 1d878aa
    * - Power-down VDD current, B's code pins toggling (uA)
      - 1
      -
      -
      - 0.334
-     - CI run of 5f651ff
+     - CI run of 1d878aa
 
 Limits without a qualifier are maxima. The one-channel table's offset sigma (1.61 mV)
 missed its stretch limit; with the mirror load enlarged to 36 um^2 a device and drawn

@@ -403,6 +403,17 @@ CI over an hour with the precharge (every bench; runs on an idle machine, one th
      held channel holds 16, 512 and 1008 in turn within one run, changing 2 us after
      each falling edge and 1.5 us before the next step, so each corner pays for two
      operating points.
+   - The clean-clone CI run of 1d878aa, with all of the above, passed on both
+     configurations in 84.5 minutes, against 82 for 5f651ff and 69 for 5004f64; the plan
+     gives 30. On that loaded machine top took 18 to 20 minutes a corner, active 11 to
+     15, each crosstalk run 10 to 16, and the spec group 65 minutes in all. signoff runs
+     the rows in the order of the specification, so transfer (four parts, 14.5 minutes)
+     and crosstalk started about 41 minutes in, after the 30 offset samples (1 to 3.5
+     minutes each) and the 15 agreement samples. The planted faults
+     then took 19 minutes: the precharge fault runs bench crosstalk_quick, now a
+     15 us transient, and miller_cap runs bench loop. Not yet tried: the offset and
+     agreement operating points with KLU, a shorter run for crosstalk_quick, fewer
+     optran operating points in bench loop. The figure stays open in signoff/pending.
 
 
 Precharge of the tap buses

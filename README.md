@@ -72,35 +72,41 @@ same corner. The datasheet (`doc/datasheet.rst`) has the same table with its cur
 ### Two channels
 
 The table above is the one-channel macro's. With channel B and the precharged tap
-selector in (commit 5f651ff), these figures come from its clean-clone CI run where that
-run had reached them when this page was written, and otherwise from `signoff sim` runs
-of the named bench at one corner on commit 7355324 (same circuit less the simulation
-aids of `doc/design_notes.rst`, which carry no current in a transient).
+selector in, these figures come from `bash .ci/run` on a clean clone of commit 1d878aa
+(1 h 24 min on 8 cores, both configurations SIGNOFF PASS, every row met).
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Crosstalk, held line's worst peak, 6 cases (LSB) | 1 | 0.548 | 0.480 | 0.652 | bench crosstalk, signoff sim |
-| Channel B settling, 0.15 to 0.45 V (us) | 2 | 0.663 | 0.859 | 0.492 | bench crosstalk, signoff sim |
-| Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.67 | | | CI run of 5f651ff |
-| Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 1.15 | | | CI run of 5f651ff (0.934 in that of 5004f64, bare selector) |
-| Output noise, 1 kHz to 1 MHz (uV rms) | 150 (stretch) | 49.8 | 48.4 | 51.2 | CI run of 5f651ff |
-| Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | CI run of 5f651ff |
-| Fine-segment INL, highest segment (LSB) | 0.5 | 0.0257 | 0.0310 | 0.0276 | CI run of 5f651ff |
-| Settling of the 0.15 to 0.45 V step, B on at 512 (us) | 2 | 0.632 | 0.826 | 0.479 | CI run of 5f651ff |
-| Wake-up to 1 LSB, B on (us) | 5 | 1.93 | 1.90 | 2.27 | CI run of 5f651ff |
-| INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB) | 0.5 | 0.170 | 0.143 | 0.345 | CI run of 5f651ff |
-| Output error when READY rises (LSB) | 1 | 0.0014 | 0.0010 | 0.0026 | CI run of 5f651ff |
-| Phase margin, worst of codes 0, 512, 1023 (deg) | 55 | 72.7 | 73.4 | 70.8 | CI run of 5f651ff |
-| Active VDD current, both channels at 512 (uA) | 100 | 67.5 | | | CI run of 5f651ff |
-| Same, ENB low (uA) | | 35.5 | | | CI run of 5f651ff |
-| READY after a second release (us) | 5 | 3.92 | 4.02 | 3.92 | CI run of 5f651ff (typical), signoff sim (slow, fast, commit 82bd854) |
-| Power-down VDD current, B's code pins toggling (uA) | 1 | | | 0.334 | CI run of 5f651ff |
-| Model against transistors, worst of 5 samples (LSB) | 0.1 | 0.0275 | 0.054 | 0.0315 | CI run of 5f651ff (typical, fast), signoff sim (slow, commit 82bd854) |
+| Crosstalk, held line's worst peak, 6 cases (LSB) | 1 | 0.549 | 0.482 | 0.647 | CI run of 1d878aa |
+| Channel B settling, 0.15 to 0.45 V (us) | 2 | 0.639 | 0.832 | 0.481 | CI run of 1d878aa |
+| Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.67 | | | CI run of 1d878aa |
+| Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 1.15 | | | CI run of 1d878aa (0.934 in that of 5004f64, bare selector) |
+| Output noise, 1 kHz to 1 MHz (uV rms) | 150 (stretch) | 49.8 | 48.4 | 51.2 | CI run of 1d878aa |
+| Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | CI run of 1d878aa |
+| Fine-segment INL, highest segment, both configurations (LSB) | 0.5 | 0.0257 | 0.0310 | 0.0276 | CI run of 1d878aa |
+| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.111 | | | CI run of 1d878aa |
+| INL of codes 0 to 63 (LSB) | 0.5 | | 0.033 | 0.078 | CI run of 1d878aa |
+| Settling of the 0.15 to 0.45 V step, B on at 512 (us) | 2 | 0.632 | 0.826 | 0.479 | CI run of 1d878aa |
+| Wake-up to 1 LSB, B on (us) | 5 | 1.93 | 1.90 | 2.27 | CI run of 1d878aa |
+| INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB) | 0.5 | 0.170 | 0.143 | 0.345 | CI run of 1d878aa |
+| Output error when READY rises (LSB) | 1 | 0.0013 | 0.0010 | 0.0025 | CI run of 1d878aa |
+| Phase margin, worst of codes 0, 512, 1023 (deg) | 55 | 72.7 | 73.4 | 70.8 | CI run of 1d878aa |
+| Active VDD current, both channels at 512 (uA) | 100 | 67.5 | 45.9 | 102.9 | CI run of 1d878aa (row at typical) |
+| Same, ENB low (uA) | | 35.5 | 24.3 | 54.7 | CI run of 1d878aa |
+| READY after a second release (us) | 5 | 3.94 | 3.93 | 3.93 | CI run of 1d878aa |
+| Power-down VDD current, B's code pins toggling (uA) | 1 | | | 0.334 | CI run of 1d878aa |
+| Model against transistors, worst of 5 samples (LSB) | 0.1 | 0.0275 | 0.0310 | 0.0315 | CI run of 1d878aa |
 
 The precharge raised the INL read after wake-up from 0.068, 0.053 and 0.114 LSB to the
 figures above; they stay within the row, and the cause is not yet found. The fault
-precharge (the timer's discharge device deleted) moved the held line 5.04 LSB at
-typical in bench crosstalk.
+precharge (the timer's discharge device deleted) moved the held line 5.07 LSB at
+typical in that CI run (bench crosstalk_quick, channel A moving), and every other
+planted fault was caught there too.
+
+CI time is over its budget of 30 minutes (`signoff/pending`, key ci_time): the row
+order of the specification runs transfer and crosstalk last, about 41 minutes in, and
+the planted faults take 19 minutes after the rows. `doc/design_notes.rst` has what
+was measured and changed.
 
 Configuration pairs passes DRC (the kit's KLayout deck, zero errors), LVS and its
 row. Every planted fault was caught in that run: a Miller capacitor of 35.5 um square
