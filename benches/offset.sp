@@ -23,11 +23,11 @@ vcodeb6 codesb6 0 0
 vcodeb7 codesb7 0 0
 vcodeb8 codesb8 0 0
 
-.op
 .control
 * if Newton, gmin and source stepping all fail, a transient with the supplies ramped
 optran 1 1 1 10n 6u 2u
-run
+* one operating point: with a .op line as well, run solved it twice
+op
 * code 512 sits on tap 16, ideally 0.30 V with equal reference resistances
 let vos = (v(line) - 0.30) * 1000
 let vos_diff = (v(line) - v(lineb)) * 1000

@@ -411,9 +411,15 @@ CI over an hour with the precharge (every bench; runs on an idle machine, one th
      and crosstalk started about 41 minutes in, after the 30 offset samples (1 to 3.5
      minutes each) and the 15 agreement samples. The planted faults
      then took 19 minutes: the precharge fault runs bench crosstalk_quick, now a
-     15 us transient, and miller_cap runs bench loop. Not yet tried: the offset and
-     agreement operating points with KLU, a shorter run for crosstalk_quick, fewer
-     optran operating points in bench loop. The figure stays open in signoff/pending.
+     15 us transient, and miller_cap runs bench loop. The figure stays open in
+     signoff/pending.
+   - After that run: bench offset solved each sample's operating point twice (a .op line
+     and run in its control block; its log showed gmin stepping twice). With one op
+     command, sample 1 took 57.5 s against 85.5 s alone on the machine, and all 30
+     samples through signoff sim gave the same sigmas as the CI run (1.147 and 1.675 mV).
+     KLU did not help there (96.5 s). Not yet tried: the agreement operating points with
+     KLU, a shorter run for crosstalk_quick, fewer ramped operating points in bench loop,
+     and a CI run to measure the wall time with these.
 
 
 Precharge of the tap buses
