@@ -415,9 +415,9 @@ CI over an hour with the precharge (every bench; runs on an idle machine, one th
      signoff/pending.
    - After that run: bench offset solved each sample's operating point twice (a .op line
      and run in its control block; its log showed gmin stepping twice). With one op
-     command, sample 1 took 57.5 s against 85.5 s alone on the machine, and all 30
-     samples through signoff sim gave the same sigmas as the CI run (1.147 and 1.675 mV).
-     KLU did not help there (96.5 s). Not yet tried: the agreement operating points with
+     command, sample 1 took 57.5 s against 85.5 s (one or two runs on an otherwise idle
+     machine), and all 30 samples through signoff sim gave the same sigmas as the CI run
+     (1.147 and 1.675 mV). KLU did not help there (96.5 s, beside the 85.5 s run). Not yet tried: the agreement operating points with
      KLU, a shorter run for crosstalk_quick, fewer ramped operating points in bench loop,
      and a CI run to measure the wall time with these.
 
