@@ -9,7 +9,7 @@ vfeedback fb out 0
 
 * model.agree sets the maximum step. A run that stops at a code edge with "timestep too
 * small" near 1e-20 s is run again at a shorter one (see doc/design_notes.rst).
-* KLU: a low-code run at slow reached 32 us in 6.3 minutes against 37 minutes for the
-* whole 67 us with Sparse, on an idle machine (see doc/design_notes.rst).
+* KLU, as in the other transient benches: the fine sweep took 5.7 minutes at slow with it
+* (see doc/design_notes.rst).
 .option maxord=2 klu
 .tran 10n 32u 0 50n

@@ -95,9 +95,6 @@ def held_deck(body, step_ns):
     return HELD_TRAN.sub(f".tran 10n 32u 0 {step_ns:g}n", body)
 
 
-stalled = held_sweep.stalled
-
-
 def held_codes(vectors):
     """Each vector read 20 ns before the next code of the 1 us holds on the 10 ns grid."""
     time = spice.vector(vectors, "time", "agree.raw")
@@ -158,7 +155,7 @@ def main(argv=None):
                             ["agree.raw"])])
                 break
             except ModelError:
-                if not held or step == HELD_STEPS_NS[-1] or not stalled(folder / "segment" / "run.log"):
+                if not held or step == HELD_STEPS_NS[-1] or not held_sweep.stalled(folder / "segment" / "run.log"):
                     raise
                 print(f"note: the held sweep stopped near 1e-20 s at a {step} ns maximum step; run again", file=sys.stderr)
         vectors = spice.read_raw(folder / "segment" / "agree.raw")

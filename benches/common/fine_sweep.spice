@@ -2,8 +2,8 @@
 * The including deck also includes hold_codes.spice, which moves the codes.
 vfeedback fb out 0
 
-* KLU: a low-code run at slow reached 32 us in 6.3 minutes against 37 minutes for the
-* whole 67 us with Sparse, on an idle machine (see doc/design_notes.rst).
+* KLU, as in the other transient benches: the fine sweep took 5.7 minutes at slow with it
+* (see doc/design_notes.rst).
 .option maxord=2 klu
 * The including deck holds the line .tran 10n 32u 0 50n, whose maximum step measure.held
 * shortens where a run stops at a code edge near 1e-20 s.
