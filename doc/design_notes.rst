@@ -417,9 +417,22 @@ CI over an hour with the precharge (every bench; runs on an idle machine, one th
      and run in its control block; its log showed gmin stepping twice). With one op
      command, sample 1 took 57.5 s against 85.5 s (one or two runs on an otherwise idle
      machine), and all 30 samples through signoff sim gave the same sigmas as the CI run
-     (1.147 and 1.675 mV). KLU did not help there (96.5 s, beside the 85.5 s run). Not yet tried: the agreement operating points with
-     KLU, a shorter run for crosstalk_quick, fewer ramped operating points in bench loop,
-     and a CI run to measure the wall time with these.
+     (1.147 and 1.675 mV). KLU did not help there (96.5 s, beside the 85.5 s run). The
+     CI run of 61ca6fb, with this change, took 85 minutes (5104 s).
+   - In that CI run of 1d878aa two of the five agreement samples at slow stopped near
+     1e-20 s and ran again (849 and 1065 s, against 395 to 424 s for the other three).
+     With the held codes moving in 2 ns in place of 20, as in bench low_codes, all five
+     ran to the end at the first step, 265 to 279 s each with eight runs on the machine,
+     and every figure of each sample came within 1e-6 LSB of that CI run. Bench fine_inl
+     at the three corners and fine_inl_drawn at slow, which share the held codes, gave
+     0.025735, 0.03098 and 0.027585 LSB (CI run 0.025736, 0.030981, 0.027587).
+   - The planted precharge fault ran crosstalk_quick twice (clean, then patched) after the
+     rows, each the whole 15.2 us run with A moving. Cut after its first step (B held at
+     16, 4.2 us), the clean run read 0.549 LSB, as the whole run's case at 16, in 4.2
+     minutes, and the patched one 2.98 LSB in 3.3 minutes, on a machine with seven other
+     runs. The planted Miller fault still runs bench loop at the three corners, two at a
+     time (19 minutes in the CI run of 1d878aa); with a 50 ns step in the ramped operating
+     point, in place of 10 ns, loop stopped at typical with "timestep too small".
 
 
 Precharge of the tap buses

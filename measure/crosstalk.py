@@ -17,6 +17,10 @@ HELD_CODES = (16, 512, 1008)
 MOVING = ("a", "b")
 CASES = [(moving, held) for moving in MOVING for held in HELD_CODES]
 RUN_LINE = re.compile(r"(?m)^\.param a_moves=[01][ \t]*$")
+TRAN_LINE = re.compile(r"(?m)^\.tran 2n 15\.2u 0 10n[ \t]*$")
+# end of the run after the first one, two or three steps: the held code changes at 4.2 and
+# 9.7 us, and the deck's run ends at 15.2 us
+STEPS_END_US = (4.2, 9.7, 15.2)
 BEFORE = 100e-9
 TAPS = ("vt0", "vt16", "vt31", "vt32")
 
@@ -100,8 +104,18 @@ def tap_area(times, values, edge, stop):
     return sum((t1 - t0) * (a0 + a1) / 2 for (t0, a0), (t1, a1) in zip(window, window[1:]))
 
 
-def run_figures(table, moving):
-    """{held code: worst deviation (LSB, signed), recovery (s), settling of the moving line (s), tap area (V s)} of one run.
+def shortened(text, steps):
+    """The deck's text with its run cut after the first steps of the moving channel."""
+    if not 1 <= steps <= len(HELD_CODES):
+        raise CrosstalkError(f"a run has 1 to {len(HELD_CODES)} steps, not {steps}")
+    if len(TRAN_LINE.findall(text)) != 1:
+        raise CrosstalkError(f"the deck must hold exactly one line matching {TRAN_LINE.pattern}")
+    return TRAN_LINE.sub(f".tran 2n {STEPS_END_US[steps - 1]}u 0 10n", text)
+
+
+def run_figures(table, moving, steps=len(HELD_CODES)):
+    """{held code: worst deviation (LSB, signed), recovery (s), settling of the moving line (s), tap area (V s)} of one run
+    that holds the first steps codes of HELD_CODES in turn.
 
     The held code must be the one expected at both edges of its step."""
     column = lambda name: wrdata.column(table, name)
@@ -110,7 +124,7 @@ def run_figures(table, moving):
     held_line = column("vlineb" if moving == "a" else "vline")
     held = column("vheld")
     found = {}
-    for expected, (rise, fall) in zip(HELD_CODES, step_edges(times, column("vstep"))):
+    for expected, (rise, fall) in zip(HELD_CODES[:steps], step_edges(times, column("vstep"), steps)):
         codes = {round(settling.final_value(times, held, edge - BEFORE, edge, share=1.0)) for edge in (rise, fall)}
         if codes != {expected}:
             raise CrosstalkError(f"the held code is {sorted(codes)} at the step at {rise:g} s, not {expected}")
@@ -160,6 +174,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="folder of the runs (default $SIGNOFF_DIR)")
     parser.add_argument("--moving", type=moving_list, default=list(MOVING),
                         help="only the runs with these channels moving, with commas between them (default a,b)")
+    parser.add_argument("--steps", type=int, default=len(HELD_CODES),
+                        help="cut each run after this many steps, holding the first codes of 16, 512, 1008 (default 3)")
     parser.add_argument("--limit", type=float,
                         help="exit with 1 when the held line moves further than this (LSB), for a short check")
     args = parser.parse_args(argv)
@@ -168,8 +184,8 @@ def main(argv=None):
         out = args.out or Path(parallel.needed("SIGNOFF_DIR"))
         jobs = []
         for moving in args.moving:
-            text = parallel.variant(args.deck, RUN_LINE, f".param a_moves={int(moving == 'a')}",
-                                    header, netlist, f"{moving} moving")
+            text = shortened(parallel.variant(args.deck, RUN_LINE, f".param a_moves={int(moving == 'a')}",
+                                              header, netlist, f"{moving} moving"), args.steps)
             jobs.append((out / run_name(moving), text, ["crosstalk.dat"]))
         runs = parallel.run(jobs, args.jobs)
         failed = [f"{folder.name}: {problem}" for folder, problem in runs if problem]
@@ -177,9 +193,10 @@ def main(argv=None):
             raise CrosstalkError("; ".join(failed))
         results = {}
         for moving, (folder, _) in zip(args.moving, runs):
-            for held, figures_of_case in run_figures(wrdata.read(folder / "crosstalk.dat"), moving).items():
+            table = wrdata.read(folder / "crosstalk.dat")
+            for held, figures_of_case in run_figures(table, moving, args.steps).items():
                 results[(moving, held)] = figures_of_case
-        found = figures(results, [(moving, held) for moving in args.moving for held in HELD_CODES])
+        found = figures(results, [(moving, held) for moving in args.moving for held in HELD_CODES[:args.steps]])
         print_figures(found)
         check_limit(found, args.limit)
     except (CrosstalkError, parallel.RunError, settling.SettlingError, wrdata.DataError, OSError) as error:

@@ -296,3 +296,37 @@ def test_limit_fails_above_and_passes_below():
     crosstalk.check_limit({"xtalk_lsb": 4.5}, None)
     with pytest.raises(crosstalk.CrosstalkError, match="4.500 LSB, above 1 LSB"):
         crosstalk.check_limit({"xtalk_lsb": 4.5}, 1.0)
+
+
+def test_a_run_cut_after_its_first_step_reads_only_the_first_held_code():
+    grid = times(CHANGES[0])
+    columns = {name: values[:len(grid)] for name, values in table(moving_line(), held_line()).items()}
+    found = crosstalk.run_figures(columns, "a", steps=1)
+    assert sorted(found) == [16]
+    assert found[16]["peak"] == pytest.approx(HEIGHTS[0], rel=1e-3)
+    with pytest.raises(settling.SettlingError):
+        # read as a whole run, the second step is missing
+        crosstalk.run_figures(columns, "a")
+
+
+def test_a_whole_run_read_as_one_step_fails_at_the_next_rise():
+    with pytest.raises(crosstalk.CrosstalkError, match="beyond"):
+        crosstalk.run_figures(table(moving_line(), held_line()), "a", steps=1)
+
+
+@pytest.mark.parametrize("steps, stop", [(1, "4.2u"), (2, "9.7u"), (3, "15.2u")])
+def test_shortened_deck_ends_after_its_steps(steps, stop):
+    text = (ROOT / "benches" / "crosstalk.sp").read_text()
+    lines = crosstalk.shortened(text, steps).splitlines()
+    assert [line for line in lines if line.startswith(".tran")] == [f".tran 2n {stop} 0 10n"]
+
+
+@pytest.mark.parametrize("steps", [0, 4])
+def test_shortened_deck_rejects_a_step_count_out_of_range(steps):
+    with pytest.raises(crosstalk.CrosstalkError, match="1 to 3 steps"):
+        crosstalk.shortened((ROOT / "benches" / "crosstalk.sp").read_text(), steps)
+
+
+def test_shortened_deck_without_its_run_line_fails():
+    with pytest.raises(crosstalk.CrosstalkError, match="exactly one"):
+        crosstalk.shortened("title\n.tran 2n 10u 0 10n\n.end\n", 1)
