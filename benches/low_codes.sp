@@ -5,7 +5,7 @@ Cruvia INL of codes 0 to 63 against the line through codes 0 and 1023
 * transient read 20 ns before each change; see common/fine_sweep.spice for why not DC.
 * The bits move to each code in 2 ns: with KLU, moves of 20 ns stopped every run at slow
 * 6 ns into the step to code 32, the first tap change, at 50 and at 20 ns maximum steps.
-* The move to 1023 takes 1 fs, so that bits 6 to 9 rise together: a ramp of ncode takes
+* The move to 1023 takes 1 ps, so that bits 6 to 9 rise together: a ramp of ncode takes
 * the decoder through the 960 codes between, and with KLU every run at fast stopped at its
 * start (64 us) at 50, 20 and 10 ns maximum steps.
 vcode ncode 0 pwl(0 0 1u 0 1.002u 1 2u 1 2.002u 2 3u 2 3.002u 3 4u 3 4.002u 4 5u 4 5.002u 5 6u 5

@@ -388,7 +388,7 @@ CI over an hour with the precharge (every bench; runs on an idle machine, one th
      2 ns in place of 20 it ran to the end in 13.2 minutes and gave the same figure
      (0.03308 LSB both). At fast it then stopped every run at 64 us, where ncode ramped
      from 63 to 1023 and so took the decoder through the 960 codes between, at 50, 20
-     and 10 ns; the move to 1023 now takes 1 fs. The fine sweep at slow took 5.7 minutes
+     and 10 ns; the move to 1023 now takes 1 ps. The fine sweep at slow took 5.7 minutes
      with KLU through signoff sim. The transient benches (fine, low-code and held
      agreement sweeps, crosstalk, top, active, pd) and loop, whose operating points are
      transients, now run KLU; with it, signoff sim gave the same figures as the CI run
@@ -433,6 +433,14 @@ CI over an hour with the precharge (every bench; runs on an idle machine, one th
      runs. The planted Miller fault still runs bench loop at the three corners, two at a
      time (19 minutes in the CI run of 1d878aa); with a 50 ns step in the ramped operating
      point, in place of 10 ns, loop stopped at typical with "timestep too small".
+   - The clean-clone CI run of e229f5c, with these two changes and the offset's, passed on
+     both configurations in 77.5 minutes (rows 3459 s, faults 1175 s), with every row's
+     figure as in the run of 1d878aa. The agreement samples ended 22 minutes in, against
+     39, and the crosstalk runs started 29 minutes in, against 43. Up to four runs of
+     other work shared the machine for part of it. The planted faults still took 20
+     minutes, most of it the Miller fault's loop at three corners (one ramped operating
+     point and one AC analysis per code). This is the third recorded attempt at the
+     plan's 30 minutes, which stays open in signoff/pending.
 
 
 Precharge of the tap buses

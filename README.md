@@ -97,15 +97,19 @@ selector in, these figures come from `bash .ci/run` on a clean clone of commit 1
 | Power-down VDD current, B's code pins toggling (uA) | 1 | | | 0.334 | CI run of 1d878aa |
 | Model against transistors, worst of 5 samples (LSB) | 0.1 | 0.0275 | 0.0310 | 0.0315 | CI run of 1d878aa |
 
+The clean-clone CI run of e229f5c gave the same figure in every row as that of 1d878aa.
 The precharge raised the INL read after wake-up from 0.068, 0.053 and 0.114 LSB to the
 figures above; they stay within the row, and the cause is not yet found. The fault
 precharge (the timer's discharge device deleted) moved the held line 5.07 LSB at
-typical in that CI run (bench crosstalk_quick, channel A moving), and every other
-planted fault was caught there too.
+typical in the CI run of 1d878aa (bench crosstalk_quick, channel A moving, three held
+codes). In that of e229f5c crosstalk_quick stops after its first step, B held at 16:
+the clean copy read 0.549 LSB and the patched one 2.98 LSB. Every other planted fault
+was caught in both runs.
 
-CI time is over its budget of 30 minutes (`signoff/pending`, key ci_time): the row
-order of the specification runs transfer and crosstalk last, about 41 minutes in, and
-the planted faults take 19 minutes after the rows. `doc/design_notes.rst` has what
+CI time is over its budget of 30 minutes (`signoff/pending`, key ci_time). The CI run
+of e229f5c took 77.5 minutes: the rows 58 minutes, since the specification's order
+starts transfer and crosstalk late, and the planted faults 20 minutes after them, most
+of it the Miller fault's loop bench at three corners. `doc/design_notes.rst` has what
 was measured and changed.
 
 Configuration pairs passes DRC (the kit's KLayout deck, zero errors), LVS and its
