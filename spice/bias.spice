@@ -1,5 +1,5 @@
-* Cruvia bias: beta multiplier, start-up, power-down clamps and output sinks of both channels
-.subckt bias vdd vss en boost pd pdb bpdb tail ib1 ib2 tailb ib1b ib2b
+* Cruvia bias: beta multiplier, start-up, power-down clamps and sinks of both channels
+.subckt bias vdd vss en boost pd pdb bpdb tail ib1 ib2 tailb ib1b ib2b ibr ibrb
 
 * run = en and not pd
 xpena runb en vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ L=0.3 cuts off-state leakage 8x
@@ -75,6 +75,13 @@ xni2b ib2m nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.
 xni2c ib2m nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 xni2d ib2m nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 
+* refbuf sink, 1 uA; refbuf opens its own end while SPAN is low
+xnrsw ibr run ibrm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xnira ibrm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xnirb ibrm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xnirc ibrm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xnird ibrm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+
 * wake boost on the tail line
 xnbsw tail boostg boostm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, about 1 kohm
 xnb boostm nbias vss vss sg13_lv_nmos w=40u l=4u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u $ 40 unit fingers, 7.3 uA extra at slow with the tail line near 0.47 V
@@ -115,6 +122,13 @@ xni2bb ib2bm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=
 xni2cb ib2bm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 xni2db ib2bm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 
+* channel B refbuf sink
+xnrswb ibrb brun ibrbm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xnirab ibrbm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xnirbb ibrbm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xnircb ibrbm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+xnirdb ibrbm nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+
 * channel B wake boost
 xnbswb tailb bboostg bboostm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch
 xnbb bboostm nbias vss vss sg13_lv_nmos w=40u l=4u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u $ as channel A's
@@ -125,4 +139,6 @@ cib2 ib2 vss 30f $ wire estimate
 ctailb tailb vss 50f $ wire estimate
 cib1b ib1b vss 30f $ wire estimate
 cib2b ib2b vss 30f $ wire estimate
+cibr ibr vss 30f $ wire estimate
+cibrb ibrb vss 30f $ wire estimate
 .ends

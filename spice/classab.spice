@@ -1,5 +1,5 @@
 * Cruvia amplifier class-AB output stage
-.subckt classab vdd vss x out ib1 ib2 en pd pdb
+.subckt classab vdd vss x out ib1 ib2 en pd pdb son sonb
 
 * reference diodes for ib1 and ib2, 1 uA each, 18 um^2 at 0.2 V overdrive for match
 xmb1 ib1 ib1 vdd vdd sg13_lv_pmos w=3u l=6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -40,7 +40,14 @@ xmpo out y vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u p
 * miller compensation, 4.3 pF; 1.9 kohm sits above 1/gm of the output, so the zero gives
 * phase lead that makes up for the drawn array's wiring
 xrz out cz vss rppd w=1u l=7u b=0
-xcc cz x cap_cmim w=53.5u l=53.5u
+xcc cz x cap_cmim w=37.8u l=37.8u $ first half, 2.15 pF, always in
+
+* The second half is switched out in 2x, where the feedback factor is one half, so beta
+* GBW and the slew rate stay near unity mode. Its switch sits on the x side and its free
+* plate is held at vss while open, so no node floats.
+xcch cz czh cap_cmim w=37.8u l=37.8u $ second half
+xmcs czh sonb x vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.3 kohm, small beside rz
+xmch czh son vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the open half
 
 * enable, dis = nand(en, pdb) so that a floating en draws nothing, act = nor(dis, pd)
 xmle0 dis en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
