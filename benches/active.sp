@@ -8,7 +8,8 @@ Cruvia supply current at midscale after READY, then power-down and a second wake
 
 * supply ramp with PD high, released at 0.5 us, back in power-down from 5.3 us to 6.3 us,
 * released again; code 512 on both channels. ENB is high for the first wake and falls
-* at 5.8 us, inside the power-down, so the second wake runs with channel B parked.
+* at 5.8 us, inside the power-down, so the second wake runs with channel B parked. SPAN
+* rises at 5.8 us as well, so the second wake also changes the mode to 2x.
 vpd_source pd_bench 0 pwl(0 0 0.3u {vdd} 0.5u {vdd} 0.501u 0 5.3u 0 5.301u {vdd} 6.3u {vdd} 6.301u 0)
 vcode0 codes0 0 0
 vcode1 codes1 0 0
@@ -22,6 +23,7 @@ vcode8 codes8 0 0
 vcode9 codes9 0 pwl(0 0 0.3u {vdd})
 
 venb_source enb_bench 0 pwl(0 0 0.3u {vdd} 5.8u {vdd} 5.801u 0)
+vspan_source span_bench 0 pwl(0 0 5.8u 0 5.801u {vdd})
 vcodeb0 codesb0 0 0
 vcodeb1 codesb1 0 0
 vcodeb2 codesb2 0 0
@@ -57,7 +59,12 @@ rguard_second guard_second 0 1meg
 .meas tran ready_again when v(ready)='vdd / 2' rise=2
 .meas tran rewake_ready_us param='(ready_again - 6.3u) * 1e6'
 
-* current after the second READY, channel B parked
+* line at the second READY against its settled 2x level, in LSB of 586 uV
+.meas tran line_at_ready find v(line) when v(ready)='vdd / 2' rise=2
+.meas tran line_settled avg v(line) from=10.6u to=11.1u
+.meas tran rewake_err_lsb param='abs(line_at_ready - line_settled) / (0.6 / 1024)'
+
+* current after the second READY, channel B parked, 2x
 .meas tran ivdd_enb_low avg i(vsupply) from=10.6u to=11.1u
 .meas tran ivdd_enb_low_ua param='-ivdd_enb_low * 1e6'
 .end

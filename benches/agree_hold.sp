@@ -5,7 +5,7 @@ Cruvia agreement bench: highest segment with the sample's mismatch, each code he
 * common/hold_codes.spice), so there the codes are held in a transient and read 20 ns
 * before each change.
 .include common/hold_codes.spice
-vfeedback fb out 0
+vfeedback fb fbd 0
 
 * model.agree sets the maximum step. A run that stops at a code edge with "timestep too
 * small" near 1e-20 s is run again at a shorter one (see doc/design_notes.rst).

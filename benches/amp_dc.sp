@@ -52,7 +52,7 @@ bsel31 g31 0 v = v(k) > 31.5 ? v(bh) : v(bl)
 
 * amplifier in unity gain with the line load
 xp vdd 0 tail out x g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 pairs
-xc vdd 0 x out ib1 ib2 en pd pdb classab
+xc vdd 0 x out ib1 ib2 en pd pdb 0 vdd classab
 rline out line 1k
 cline line 0 10p
 

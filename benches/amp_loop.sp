@@ -47,7 +47,7 @@ rg31 in g31 1k
 * The fb gates draw no current, so one series voltage injection gives the loop gain.
 vinject fb out dc 0 ac 1
 xp vdd 0 tail fb x g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 pairs
-xc vdd 0 x out ib1 ib2 en pd pdb classab
+xc vdd 0 x out ib1 ib2 en pd pdb 0 vdd classab
 rline out line 1k
 cline line 0 10p
 

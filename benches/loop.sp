@@ -4,7 +4,7 @@ Cruvia unity-gain loop gain into the line at codes 0, 512 and 1023
 vcode ncode 0 0
 
 * The fb gates draw no current, so one series voltage injection gives the loop gain.
-vinject fb out dc 0 ac 1
+vinject fb fbd dc 0 ac 1
 
 * KLU, as in the transient benches: at slow it gave the phase margin of Sparse (73.38
 * degrees); see doc/design_notes.rst.

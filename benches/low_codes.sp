@@ -22,7 +22,7 @@ vcode ncode 0 pwl(0 0 1u 0 1.002u 1 2u 1 2.002u 2 3u 2 3.002u 3 4u 3 4.002u 4 5u
 + 52.002u 52 53u 52 53.002u 53 54u 53 54.002u 54 55u 54 55.002u 55 56u 55 56.002u 56
 + 57u 56 57.002u 57 58u 57 58.002u 58 59u 58 59.002u 59 60u 59 60.002u 60 61u 60
 + 61.002u 61 62u 61 62.002u 62 63u 62 63.002u 63 64u 63 64.000001u 1023)
-vfeedback fb out 0
+vfeedback fb fbd 0
 
 * measure.held runs this deck, and again at a 20 and a 10 ns maximum step where ngspice
 * stops at a code edge near 1e-20 s (see doc/design_notes.rst).

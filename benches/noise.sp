@@ -2,7 +2,7 @@ Cruvia output noise at midscale, 1 kHz to 1 MHz
 .include common/static.spice
 
 vcode ncode 0 512
-vfeedback fb out 0
+vfeedback fb fbd 0
 
 * .noise needs an AC input source; only the output density is used
 vnoise_input noise_input 0 dc 0 ac 1

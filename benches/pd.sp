@@ -2,7 +2,8 @@ Cruvia supply current in power-down with the clock running
 .include common/macro.spice
 
 * PD high from the start of the supply ramp, code 512 held at the pins of channel A. ENB is
-* high, and channel B's code pins toggle between 341 and 682 every 2 us from 1 us on.
+* high, and channel B's code pins toggle between 341 and 682 every 2 us from 1 us on. SPAN
+* is high, so the 2x switches and both refbufs must be off too.
 vpd_source pd_bench 0 pwl(0 0 0.3u {vdd})
 vcode0 codes0 0 0
 vcode1 codes1 0 0
@@ -16,6 +17,7 @@ vcode8 codes8 0 0
 vcode9 codes9 0 {vdd}
 
 venb_source enb_bench 0 pwl(0 0 0.3u {vdd})
+vspan_source span_bench 0 pwl(0 0 0.3u {vdd})
 vcodeb0 codesb0 0 pulse(0 {vdd} 1u 1n 1n 2u 4u)
 vcodeb1 codesb1 0 pulse(0 {vdd} 3u 1n 1n 2u 4u)
 vcodeb2 codesb2 0 pulse(0 {vdd} 1u 1n 1n 2u 4u)

@@ -4,9 +4,13 @@
 * The tail diode stands for the amplifier's (eight unit tails), the 5 pF for
 * the 32 tail gates. ib2 sees two stacked diodes, like a Monticelli bias branch,
 * so its sink is checked at low headroom as well. Channel B is on, with the same loads
-* straight on vdd; only channel A's currents are measured.
+* straight on vdd; only channel A's currents are measured. The refbuf sinks of both
+* channels draw through diodes, as in 2x.
 .subckt biasload vdd vss en boost pd pdb tailsrc ib1src ib2src
-xbias vdd vss en boost pd pdb pdb tail ib1 ib2 tailb ib1b ib2b bias
+xbias vdd vss en boost pd pdb pdb tail ib1 ib2 tailb ib1b ib2b ibr ibrb bias
+* refbuf reference diodes, both channels in 2x
+xdibr ibr ibr vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdibrb ibrb ibrb vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdtailb tailb tailb vdd vdd sg13_lv_pmos w=16u l=7u ng=8 as=3.64p ad=3.04p ps=37.6u pd=30.1u
 ctailb tailb vdd 5p
 xdib1b ib1b ib1b vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

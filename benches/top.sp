@@ -3,7 +3,7 @@ Cruvia whole macro woken from power-down by its sequencer, then stepped
 * codes 1023 and 0 for 2 us each from 4.8 us, after READY at every corner, and 256, 512,
 * 768 and 1008 for 1.2 us each.
 * measure.top finds the edges from the recorded inputs. Channel B is on and holds code 512
-* throughout.
+* throughout. SPAN is low.
 
 .include common/wake.spice
 
@@ -12,8 +12,9 @@ Cruvia whole macro woken from power-down by its sequencer, then stepped
 * 37.5 with Sparse (pulse clock, idle machine).
 .option maxord=2 klu
 
-* PD pin
+* PD and SPAN pins
 vpd_source pd_bench 0 pwl(0 0 0.3u {vdd} 0.5u {vdd} 0.501u 0)
+vspan_source span_bench 0 0
 
 * code bits
 vcode0 codes0 0 pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0)
@@ -39,6 +40,13 @@ vcodeb6 codesb6 0 0
 vcodeb7 codesb7 0 0
 vcodeb8 codesb8 0 0
 vcodeb9 codesb9 0 pwl(0 0 0.3u {vdd})
+
+* The logic reset's release near 0.67 us stopped the run at typical ("timestep too small"
+* at 6e-21 s, see doc/design_notes.rst). A guard holds the step to 2.5 ns from 0.4 to 1.6 us:
+* its corners, on a node of its own, fall every 2.5 ns there and ngspice places a time
+* point on each.
+vguard guard 0 pulse(0 1 0.4u 2.5n 2.5n 0 5n 240)
+rguard guard 0 1meg
 
 * A maximum step of 5 ns gives the settling time within 1 ns of a 2 ns run; at 20 ns it
 * reads about 2 % short.

@@ -3,7 +3,12 @@
 Two runs side by side, channel A moving in one and B in the other. In each the held
 channel holds 16, 512 and 1008 in turn, and the moving channel steps once at each. The held
 line's deviation is taken from its mean over the 100 ns before each edge of the step; the
-moving line's settling is taken as in bench top."""
+moving line's settling is taken as in bench top.
+
+A run that finds no operating point is run again with the next first step of its ramped
+transient operating point in OP_STEPS_NS. Whether that ramp converges on this netlist
+depends on the step and not on the circuit: at slow with channel B moving, 10 ns failed
+and 20 ns passed (see doc/design_notes.rst)."""
 
 import argparse
 import re
@@ -18,10 +23,15 @@ MOVING = ("a", "b")
 CASES = [(moving, held) for moving in MOVING for held in HELD_CODES]
 RUN_LINE = re.compile(r"(?m)^\.param a_moves=[01][ \t]*$")
 TRAN_LINE = re.compile(r"(?m)^\.tran 2n 15\.2u 0 10n[ \t]*$")
+END_LINE = re.compile(r"(?im)^\.end[ \t]*$")
+SPANS = (1, 2)
 # end of the run after the first one, two or three steps: the held code changes at 4.2 and
 # 9.7 us, and the deck's run ends at 15.2 us
 STEPS_END_US = (4.2, 9.7, 15.2)
 BEFORE = 100e-9
+OPTRAN_LINE = re.compile(r"(?m)^optran 0 0 0 \S+ 6u 2u[ \t]*$")
+OP_STEPS_NS = (10, 20, 5)
+OP_LOST = re.compile(r"(?i)transient op failed")
 TAPS = ("vt0", "vt16", "vt31", "vt32")
 
 
@@ -71,10 +81,10 @@ def held_change(times, held, after):
     return next((time for time, value in zip(times[start:], held[start:]) if round(value) != code), times[-1])
 
 
-def deviation(times, values, edge, stop):
+def deviation(times, values, edge, stop, lsb=LSB):
     """(signed peak, recovery time) of values after edge against their mean over BEFORE ahead of it.
 
-    The recovery time runs from the edge to the last crossing out of a band of one LSB; it is
+    The recovery time runs from the edge to the last crossing out of a band of one lsb; it is
     zero where the values never leave the band. Values still outside at stop are an error."""
     before = [value for time, value in zip(times, values) if edge - BEFORE <= time < edge]
     if len(before) < 2:
@@ -84,13 +94,13 @@ def deviation(times, values, edge, stop):
     if len(window) < 2:
         raise CrosstalkError(f"fewer than two samples between {edge:g} and {stop:g} s")
     peak = max((change for _, change in window), key=abs)
-    if abs(window[-1][1]) > LSB:
-        raise CrosstalkError(f"the held line is still {window[-1][1] / LSB:.2f} LSB off at {stop:g} s")
-    last_out = max((index for index, (_, change) in enumerate(window) if abs(change) > LSB), default=None)
+    if abs(window[-1][1]) > lsb:
+        raise CrosstalkError(f"the held line is still {window[-1][1] / lsb:.2f} LSB off at {stop:g} s")
+    last_out = max((index for index, (_, change) in enumerate(window) if abs(change) > lsb), default=None)
     if last_out is None:
         return peak, 0.0
     (t0, c0), (t1, c1) = window[last_out], window[last_out + 1]
-    band = LSB if c0 > 0 else -LSB
+    band = lsb if c0 > 0 else -lsb
     return peak, t0 + (band - c0) / (c1 - c0) * (t1 - t0) - edge
 
 
@@ -113,9 +123,63 @@ def shortened(text, steps):
     return TRAN_LINE.sub(f".tran 2n {STEPS_END_US[steps - 1]}u 0 10n", text)
 
 
-def run_figures(table, moving, steps=len(HELD_CODES)):
-    """{held code: worst deviation (LSB, signed), recovery (s), settling of the moving line (s), tap area (V s)} of one run
-    that holds the first steps codes of HELD_CODES in turn.
+def with_span(text, span):
+    """The deck's text set to the given span, 1 or 2.
+
+    The 2x line goes just ahead of the final .end because the harness files set
+    span_mode=0 and in ngspice the last definition wins."""
+    if span not in SPANS:
+        raise CrosstalkError(f"the span is 1 or 2, not {span}")
+    if span == 1:
+        return text
+    ends = list(END_LINE.finditer(text))
+    if not ends:
+        raise CrosstalkError("the deck has no .end line to put .param span_mode=1 ahead of")
+    at = ends[-1].start()
+    return text[:at] + ".param span_mode=1\n" + text[at:]
+
+
+def with_op_step(text, step_ns):
+    """The deck's text with the first step of its one ramped operating point set to step_ns."""
+    if len(OPTRAN_LINE.findall(text)) != 1:
+        raise CrosstalkError(f"the deck must hold exactly one line matching {OPTRAN_LINE.pattern}")
+    return OPTRAN_LINE.sub(f"optran 0 0 0 {step_ns:g}n 6u 2u", text)
+
+
+def op_lost(log):
+    """Whether the run of this log found no operating point."""
+    try:
+        return bool(OP_LOST.search(Path(log).read_text(errors="replace")))
+    except OSError:
+        return False
+
+
+def run_with_op_retries(texts, out, jobs, log=sys.stderr):
+    """Run each {moving: deck text}, again at the next step of OP_STEPS_NS where its operating point is lost.
+
+    Returns [(folder, problem or None)] in the order of texts."""
+    attempts = {moving: 0 for moving in texts}
+    results, waiting = {}, list(texts)
+    while waiting:
+        folders = {moving: out / (run_name(moving) if attempts[moving] == 0 else
+                                  f"{run_name(moving)}_op{OP_STEPS_NS[attempts[moving]]:g}ns") for moving in waiting}
+        runs = parallel.run([(folders[moving], with_op_step(texts[moving], OP_STEPS_NS[attempts[moving]]),
+                              ["crosstalk.dat"]) for moving in waiting], jobs)
+        waiting = []
+        for moving, (folder, problem) in zip(list(folders), runs):
+            if problem and attempts[moving] + 1 < len(OP_STEPS_NS) and op_lost(folder / "run.log"):
+                attempts[moving] += 1
+                print(f"note: {folder.name} found no operating point; run again with a "
+                      f"{OP_STEPS_NS[attempts[moving]]:g} ns first step", file=log)
+                waiting.append(moving)
+                continue
+            results[moving] = (folder, problem)
+    return [results[moving] for moving in texts]
+
+
+def run_figures(table, moving, steps=len(HELD_CODES), lsb=LSB):
+    """{held code: worst deviation (in lsb, signed), recovery (s), settling of the moving line (s), tap area (V s)} of
+    one run that holds the first steps codes of HELD_CODES in turn.
 
     The held code must be the one expected at both edges of its step."""
     column = lambda name: wrdata.column(table, name)
@@ -130,10 +194,10 @@ def run_figures(table, moving, steps=len(HELD_CODES)):
             raise CrosstalkError(f"the held code is {sorted(codes)} at the step at {rise:g} s, not {expected}")
         peaks, recoveries, settles, areas = [], [], [], []
         for edge, stop in ((rise, fall), (fall, held_change(times, held, fall))):
-            peak, recovery = deviation(times, held_line, edge, stop)
-            peaks.append(peak / LSB)
+            peak, recovery = deviation(times, held_line, edge, stop, lsb)
+            peaks.append(peak / lsb)
             recoveries.append(recovery)
-            settles.append(settling.settle_time(times, moving_line, edge, stop, LSB))
+            settles.append(settling.settle_time(times, moving_line, edge, stop, lsb))
             areas += [tap_area(times, column(tap), edge, stop) for tap in TAPS]
         found[expected] = {"peak": max(peaks, key=abs), "recovery": max(recoveries), "settle": max(settles),
                            "area": max(areas)}
@@ -178,23 +242,26 @@ def main(argv=None):
                         help="cut each run after this many steps, holding the first codes of 16, 512, 1008 (default 3)")
     parser.add_argument("--limit", type=float,
                         help="exit with 1 when the held line moves further than this (LSB), for a short check")
+    parser.add_argument("--span", type=int, choices=SPANS, default=1,
+                        help="output span, 2 for the 0.15 to 0.75 V range with its LSB of 586 uV (default 1)")
     args = parser.parse_args(argv)
+    lsb = LSB * args.span
     try:
         header, netlist = (parallel.needed(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
         out = args.out or Path(parallel.needed("SIGNOFF_DIR"))
-        jobs = []
+        texts = {}
         for moving in args.moving:
             text = shortened(parallel.variant(args.deck, RUN_LINE, f".param a_moves={int(moving == 'a')}",
                                               header, netlist, f"{moving} moving"), args.steps)
-            jobs.append((out / run_name(moving), text, ["crosstalk.dat"]))
-        runs = parallel.run(jobs, args.jobs)
+            texts[moving] = with_span(text, args.span)
+        runs = run_with_op_retries(texts, out, args.jobs)
         failed = [f"{folder.name}: {problem}" for folder, problem in runs if problem]
         if failed:
             raise CrosstalkError("; ".join(failed))
         results = {}
         for moving, (folder, _) in zip(args.moving, runs):
             table = wrdata.read(folder / "crosstalk.dat")
-            for held, figures_of_case in run_figures(table, moving, args.steps).items():
+            for held, figures_of_case in run_figures(table, moving, args.steps, lsb).items():
                 results[(moving, held)] = figures_of_case
         found = figures(results, [(moving, held) for moving in args.moving for held in HELD_CODES[:args.steps]])
         print_figures(found)

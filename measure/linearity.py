@@ -12,6 +12,16 @@ class LinearityError(Exception):
     pass
 
 
+def endpoint_inl(codes, volts):
+    """(INL in LSB, LSB in V) of every point against the line through the first and last points."""
+    if len(codes) != len(volts) or len(codes) < 2 or codes[-1] <= codes[0]:
+        raise LinearityError("need matching codes and voltages, the last code above the first")
+    lsb = (volts[-1] - volts[0]) / (codes[-1] - codes[0])
+    if lsb <= 0:
+        raise LinearityError(f"the transfer does not rise from end to end (LSB {lsb:.3g} V)")
+    return [(volt - volts[0]) / lsb - (code - codes[0]) for code, volt in zip(codes, volts)], lsb
+
+
 def endpoint_errors(codes, volts):
     """INL and DNL in LSB of the line through the first and last points.
 
@@ -22,10 +32,7 @@ def endpoint_errors(codes, volts):
     codes = [round(code) for code in codes]
     if any(later - earlier != 1 for earlier, later in zip(codes, codes[1:])):
         raise LinearityError("codes must rise by one at every point")
-    lsb = (volts[-1] - volts[0]) / (codes[-1] - codes[0])
-    if lsb <= 0:
-        raise LinearityError(f"the transfer does not rise from end to end (LSB {lsb:.3g} V)")
-    inl = [(volt - volts[0]) / lsb - (code - codes[0]) for code, volt in zip(codes, volts)]
+    inl, lsb = endpoint_inl(codes, volts)
     dnl = [(later - earlier) / lsb - 1 for earlier, later in zip(volts, volts[1:])]
     return inl, dnl, lsb
 
@@ -50,10 +57,19 @@ def low_codes_inl(codes, volts, low):
         raise LinearityError(f"need every code from the first to {low}, then a higher end point")
     if codes[-1] <= low or any(later <= earlier for earlier, later in zip(codes, codes[1:])):
         raise LinearityError("codes must rise, and the last must lie above the low codes")
-    lsb = (volts[-1] - volts[0]) / (codes[-1] - codes[0])
-    if lsb <= 0:
-        raise LinearityError(f"the transfer does not rise from end to end (LSB {lsb:.3g} V)")
-    return max(abs((volts[index] - volts[0]) / lsb - (codes[index] - codes[0])) for index in below)
+    inl, _ = endpoint_inl(codes, volts)
+    return max(abs(inl[index]) for index in below)
+
+
+def spaced_figures(codes, volts):
+    """Endpoint INL of a sweep whose codes rise with any spacing, as 0, 32, 64, ..., 992, 1023."""
+    if len(codes) != len(volts) or len(codes) < 3:
+        raise LinearityError("need matching codes and voltages, at least three")
+    codes = [round(code) for code in codes]
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise LinearityError("codes must rise at every point")
+    inl, lsb = endpoint_inl(codes, volts)
+    return {"inl_abs_max_lsb": max(map(abs, inl)), "lsb_uv": lsb * 1e6}
 
 
 def main(argv=None):
@@ -63,13 +79,20 @@ def main(argv=None):
     parser.add_argument("--volts", default="vout", help="column of output voltages")
     parser.add_argument("--low", type=int, help="print inl_low_max_lsb over the codes up to LOW")
     parser.add_argument("--low-only", action="store_true", help="print only inl_low_max_lsb; the sweep may skip to its end point")
+    parser.add_argument("--spaced", action="store_true",
+                        help="codes may rise with any spacing; print only inl_abs_max_lsb and lsb_uv")
     args = parser.parse_args(argv)
     if args.low_only and args.low is None:
         parser.error("--low-only needs --low")
+    if args.spaced and args.low is not None:
+        parser.error("--spaced can't be combined with --low")
     try:
         table = wrdata.read(args.table)
         codes, volts = wrdata.column(table, args.code), wrdata.column(table, args.volts)
-        found = {} if args.low_only else figures(codes, volts)
+        if args.spaced:
+            found = spaced_figures(codes, volts)
+        else:
+            found = {} if args.low_only else figures(codes, volts)
         if args.low is not None:
             found["inl_low_max_lsb"] = low_codes_inl(codes, volts, args.low)
     except (wrdata.DataError, LinearityError) as error:

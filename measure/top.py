@@ -30,7 +30,7 @@ def code_segments(times, bits, threshold):
     return found
 
 
-def figures(times, out, pd, ready, bits, vdd, tail, out_en):
+def figures(times, out, pd, ready, bits, vdd, tail, out_en, lsb=LSB):
     half = vdd / 2
     release = settling.crossing(times, pd, half, rising=False)
     ready_at = settling.crossing(times, ready, half, rising=True, after=release)
@@ -41,7 +41,7 @@ def figures(times, out, pd, ready, bits, vdd, tail, out_en):
 
     # wake: the code held at release
     first_stop = segments[0][1]
-    wake = settling.settle_time(times, out, release, first_stop, LSB)
+    wake = settling.settle_time(times, out, release, first_stop, lsb)
     held = settling.final_value(times, out, release, first_stop)
     at_ready = out[nearest(times, ready_at)]
     tail_settled = settling.final_value(times, tail, release, first_stop)
@@ -50,7 +50,7 @@ def figures(times, out, pd, ready, bits, vdd, tail, out_en):
     for (start, stop, code), previous in zip(segments[1:], segments):
         settled[code] = settling.final_value(times, out, start, stop)
         if {code, previous[2]} == set(STEP_CODES):
-            steps.append(settling.settle_time(times, out, start, stop, LSB))
+            steps.append(settling.settle_time(times, out, start, stop, lsb))
     if len(steps) < 2:
         raise settling.SettlingError("the run holds no rising and falling step between codes 0 and 1023")
     missing = [code for code in (*STEP_CODES, *INL_CODES) if code not in settled]
@@ -62,7 +62,7 @@ def figures(times, out, pd, ready, bits, vdd, tail, out_en):
     return {
         "wake_us": wake * 1e6,
         "ready_us": (ready_at - release) * 1e6,
-        "ready_err_lsb": abs(at_ready - held) / LSB,
+        "ready_err_lsb": abs(at_ready - held) / lsb,
         "settle_us": max(steps) * 1e6,
         "inl_abs_max_lsb": max(inl),
         "tail_at_enable_mv": (tail[nearest(times, enabled)] - tail_settled) * 1e3,
@@ -77,12 +77,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.top", description=__doc__)
     parser.add_argument("table", help="wrdata file with time, vload, vpd, vready, vcode0 to vcode9, vtail and vouten")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--span", type=int, choices=(1, 2), default=1,
+                        help="output span, 2 for the 0.15 to 0.75 V range with its LSB of 586 uV (default 1)")
     args = parser.parse_args(argv)
     try:
         table = wrdata.read(args.table)
         column = lambda name: wrdata.column(table, name)
         found = figures(column("time"), column("vload"), column("vpd"), column("vready"),
-                        [column(f"vcode{bit}") for bit in range(BITS)], args.vdd, column("vtail"), column("vouten"))
+                        [column(f"vcode{bit}") for bit in range(BITS)], args.vdd, column("vtail"), column("vouten"),
+                        LSB * args.span)
     except (wrdata.DataError, settling.SettlingError, linearity.LinearityError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -59,44 +59,58 @@ def transfer_plot(results, out, run):
     finish(figure, out / "transfer_inl_dnl.png", run)
 
 
-def wake_plot(results, out, run):
+# bench top's codes: 0 held from the release at 0.5 us, 1023 from 4.8 us, 0 again from 6.8 us
+RELEASE_US = 0.5
+STEP_AT_US = 4.8
+
+
+def wake_plot(results, out, run, bench="top", name="wake_and_step.png", mode=""):
     figure, (wake, step) = plt.subplots(1, 2, figsize=(8, 3.6))
     for corner in CORNERS:
-        data = table(results, "top", corner, "top.dat")
+        data = table(results, bench, corner, "top.dat")
         times = [time * 1e6 for time in column(data, "time")]
         load = column(data, "vload")
-        window = [index for index, time in enumerate(times) if time <= 5.5]
+        window = [index for index, time in enumerate(times) if time <= STEP_AT_US]
         wake.plot([times[index] for index in window], [load[index] for index in window], lw=0.9, label=corner)
-        window = [index for index, time in enumerate(times) if 5.4 <= time <= 7.5]
-        step.plot([times[index] - 5.5 for index in window], [load[index] for index in window], lw=0.9, label=corner)
-    wake.axvline(0.5, color="0.5", ls=":", lw=0.8)
-    wake.set_title("Wake-up, PD released at 0.5 us, code 0")
+        window = [index for index, time in enumerate(times) if STEP_AT_US - 0.1 <= time <= STEP_AT_US + 2]
+        step.plot([times[index] - STEP_AT_US for index in window], [load[index] for index in window], lw=0.9,
+                  label=corner)
+    wake.axvline(RELEASE_US, color="0.5", ls=":", lw=0.8)
+    wake.set_title(f"Wake-up{mode}, PD released at {RELEASE_US:g} us, code 0")
     wake.set_xlabel("time (us)")
     wake.set_ylabel("line (V)")
-    step.set_title("Step from code 0 to 1023")
+    step.set_title(f"Step from code 0 to 1023{mode}")
     step.set_xlabel("time after the code step (us)")
     for axes in (wake, step):
         axes.grid(alpha=0.3)
         axes.legend(fontsize=8)
-    finish(figure, out / "wake_and_step.png", run)
+    finish(figure, out / name, run)
 
 
-def loop_plot(results, out, run):
+def loop_plot(results, out, run, bench="loop", name="loop_gain.png", title="Loop gain into 1 kohm + 10 pF at code 512 (extracted array)"):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
     for corner in CORNERS:
-        data = table(results, "loop", corner, "loop.dat")
+        data = table(results, bench, corner, "loop.dat")
         frequency = column(data, "freq")
         gain.semilogx(frequency, column(data, "gain_db"), lw=0.9, label=corner)
         phase.semilogx(frequency, column(data, "phase"), lw=0.9, label=corner)
     gain.axhline(0, color="0.5", lw=0.8)
     gain.set_ylabel("loop gain (dB)")
-    gain.set_title("Loop gain into 1 kohm + 10 pF at code 512 (extracted array)")
+    gain.set_title(title)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     for axes in (gain, phase):
         axes.grid(alpha=0.3, which="both")
         axes.legend(fontsize=8)
-    finish(figure, out / "loop_gain.png", run)
+    finish(figure, out / name, run)
+
+
+def wake_2x_plot(results, out, run):
+    wake_plot(results, out, run, "top_2x", "wake_and_step_2x.png", " in 2x span")
+
+
+def loop_2x_plot(results, out, run):
+    loop_plot(results, out, run, "loop_2x", "loop_gain_2x.png", "Loop gain in 2x span at code 512, two injections")
 
 
 def yield_plot(results, out, run):
@@ -113,7 +127,8 @@ def yield_plot(results, out, run):
     finish(figure, out / "inl_yield.png", run)
 
 
-PLOTS = {"transfer": transfer_plot, "wake": wake_plot, "loop": loop_plot, "yield": yield_plot}
+PLOTS = {"transfer": transfer_plot, "wake": wake_plot, "loop": loop_plot, "yield": yield_plot,
+         "wake_2x": wake_2x_plot, "loop_2x": loop_2x_plot}
 
 
 def main(argv=None):

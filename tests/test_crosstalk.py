@@ -1,12 +1,13 @@
 """Crosstalk figures from the held and moving lines, and the side-by-side runs."""
 
 import argparse
+import io
 import math
 from pathlib import Path
 
 import pytest
 
-from measure import crosstalk, parallel, settling
+from measure import crosstalk, parallel, settling, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB = crosstalk.LSB
@@ -135,10 +136,10 @@ def test_held_change_finds_the_next_code():
 HEIGHTS = (3.0, -1.5, 2.0)
 
 
-def held_line(heights=HEIGHTS):
+def held_line(heights=HEIGHTS, fall_share=0.5):
     """Held line: a level for each held code, settling in 50 ns after each change, and its bumps."""
     bumps = [bump(rise, height * LSB) for rise, height in zip(RISES, heights)]
-    bumps += [bump(fall, -height * LSB / 2) for fall, height in zip(FALLS, heights)]
+    bumps += [bump(fall, -height * LSB * fall_share) for fall, height in zip(FALLS, heights)]
     levels = settling_line(CHANGES, low=0.155, high=0.3)
 
     def value(time):
@@ -330,3 +331,162 @@ def test_shortened_deck_rejects_a_step_count_out_of_range(steps):
 def test_shortened_deck_without_its_run_line_fails():
     with pytest.raises(crosstalk.CrosstalkError, match="exactly one"):
         crosstalk.shortened("title\n.tran 2n 10u 0 10n\n.end\n", 1)
+
+
+# 2x span
+
+WIDE_LSB = 2 * LSB
+
+
+def test_deviation_in_the_wide_lsb():
+    grid = times(1e-6)
+    line = [bump(0.2e-6, 3 * LSB)(time) for time in grid]
+    peak, recovery = crosstalk.deviation(grid, line, 0.2e-6, 1e-6, WIDE_LSB)
+    assert peak == pytest.approx(3 * LSB, rel=1e-3)
+    # 3 unity LSB is 1.5 wide ones, so the line is back inside the band a third of the way down
+    assert recovery == pytest.approx(0.1e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("fall_share", [0.5, 2.0])
+def test_run_in_the_wide_lsb_reads_half_the_peak(fall_share):
+    columns = table(moving_line(), held_line(fall_share=fall_share))
+    unity = crosstalk.run_figures(columns, "a")
+    wide = crosstalk.run_figures(columns, "a", lsb=WIDE_LSB)
+    worst = 1.0 if fall_share < 1 else -fall_share
+    for code, height in zip((16, 512, 1008), HEIGHTS):
+        assert unity[code]["peak"] == pytest.approx(worst * height, rel=1e-3)
+        assert wide[code]["peak"] * 2 == pytest.approx(unity[code]["peak"], rel=1e-12)
+        assert wide[code]["settle"] == pytest.approx(50e-9 * math.log(0.3 / WIDE_LSB), rel=0.02)
+        assert wide[code]["area"] == unity[code]["area"]
+
+
+def test_wide_span_line_goes_after_the_includes_and_before_end():
+    deck = parallel.variant(ROOT / "benches" / "crosstalk.sp", crosstalk.RUN_LINE, ".param a_moves=1",
+                            "/run/header.spice", "/run/cells.spice", "a moving")
+    assert crosstalk.with_span(deck, 1) == deck
+    lines = crosstalk.with_span(deck, 2).splitlines()
+    assert lines.count(".param span_mode=1") == 1
+    at = lines.index(".param span_mode=1")
+    assert at > max(index for index, line in enumerate(lines) if line.lower().startswith(".include"))
+    assert at > lines.index(".endc")
+    assert lines[at + 1:] == [".end"]
+
+
+@pytest.mark.parametrize("text", ["title\n.tran 1n 1u\n", "title\n.control\nrun\n.endc\n"])
+def test_wide_span_deck_without_end_fails(text):
+    with pytest.raises(crosstalk.CrosstalkError, match=r"no \.end line"):
+        crosstalk.with_span(text, 2)
+    with pytest.raises(crosstalk.CrosstalkError, match="not 3"):
+        crosstalk.with_span(text + ".end\n", 3)
+
+
+def first_step_table():
+    grid = times(CHANGES[0])
+    columns = {name: values[:len(grid)] for name, values in table(moving_line(), held_line()).items()}
+    return " " + " ".join(columns) + "\n" + "".join(
+        " ".join(f"{values[index]:.12e}" for values in columns.values()) + "\n" for index in range(len(grid)))
+
+
+@pytest.fixture
+def fake_runs(monkeypatch, tmp_path):
+    """Runs that write a known table in place of ngspice; the deck texts are kept."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, f"/run/{name.lower()}.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    texts, data = [], first_step_table()
+
+    def run(jobs, workers):
+        for folder, text, _ in jobs:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "crosstalk.dat").write_text(data)
+            texts.append(text)
+        return [(folder, None) for folder, _, _ in jobs]
+    monkeypatch.setattr(parallel, "run", run)
+    return texts
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_main_with_the_wide_span_halves_the_figures(fake_runs, capsys):
+    command = [str(ROOT / "benches" / "crosstalk.sp"), "--moving", "a", "--steps", "1", "--jobs", "1"]
+    assert crosstalk.main(command) == 0
+    unity = printed(capsys)
+    assert crosstalk.main(command + ["--span", "2", "--limit", "2"]) == 0
+    wide = printed(capsys)
+    assert unity["xtalk_lsb"] == pytest.approx(HEIGHTS[0], rel=1e-3)
+    assert wide["xtalk_lsb"] * 2 == pytest.approx(unity["xtalk_lsb"], rel=1e-5)
+    assert wide["settle_a_us"] == pytest.approx(0.05 * math.log(0.3 / WIDE_LSB), rel=0.02)
+    assert ".param span_mode=1" not in fake_runs[0].splitlines()
+    assert fake_runs[1].splitlines()[-2:] == [".param span_mode=1", ".end"]
+    assert crosstalk.main(command + ["--limit", "2"]) == 1
+
+
+def test_main_with_the_wide_span_and_a_deck_without_end_fails(fake_runs, tmp_path, capsys):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param a_moves=1\n.tran 2n 15.2u 0 10n\n")
+    assert crosstalk.main([str(deck), "--moving", "a", "--span", "2"]) == 1
+    assert ".end" in capsys.readouterr().err
+    assert fake_runs == []
+
+
+@pytest.mark.parametrize("span", ["0", "3", "x"])
+def test_main_rejects_a_span_other_than_1_or_2(span, capsys):
+    with pytest.raises(SystemExit) as stop:
+        crosstalk.main([str(ROOT / "benches" / "crosstalk.sp"), "--span", span])
+    assert stop.value.code != 0
+    assert "--span" in capsys.readouterr().err
+
+
+def test_op_step_replaces_the_one_ramped_operating_point():
+    text = (ROOT / "benches" / "crosstalk.sp").read_text()
+    changed = crosstalk.with_op_step(text, 20)
+    assert "optran 0 0 0 20n 6u 2u" in changed.splitlines()
+    assert "optran 0 0 0 10n 6u 2u" not in changed.splitlines()
+
+
+@pytest.mark.parametrize("text", ["title\n.tran 2n 15.2u 0 10n\n", "optran 0 0 0 10n 6u 2u\noptran 0 0 0 10n 6u 2u\n"])
+def test_op_step_needs_exactly_one_ramped_operating_point(text):
+    with pytest.raises(crosstalk.CrosstalkError, match="exactly one"):
+        crosstalk.with_op_step(text, 20)
+
+
+def scripted_runs(monkeypatch, outcomes):
+    """parallel.run stand-in: outcomes[folder name] is None, 'op' (operating point lost) or another problem."""
+    seen = []
+
+    def run(jobs, workers):
+        results = []
+        for folder, text, _ in jobs:
+            folder.mkdir(parents=True, exist_ok=True)
+            outcome = outcomes[folder.name]
+            (folder / "run.log").write_text("Error: Transient op failed, timestep too small\n" if outcome == "op" else "")
+            seen.append((folder.name, [line for line in text.splitlines() if line.startswith("optran")]))
+            results.append((folder, None if outcome is None else "no crosstalk.dat written"))
+        return results
+    monkeypatch.setattr(parallel, "run", run)
+    return seen
+
+
+def test_lost_operating_point_is_run_again_at_the_next_step(monkeypatch, tmp_path):
+    seen = scripted_runs(monkeypatch, {"a_moves": None, "b_moves": "op", "b_moves_op20ns": None})
+    deck = "title\noptran 0 0 0 10n 6u 2u\n.end\n"
+    results = crosstalk.run_with_op_retries({"a": deck, "b": deck}, tmp_path, 2, log=io.StringIO())
+    assert [(folder.name, problem) for folder, problem in results] == [("a_moves", None), ("b_moves_op20ns", None)]
+    assert seen[-1] == ("b_moves_op20ns", ["optran 0 0 0 20n 6u 2u"])
+
+
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
+    seen = scripted_runs(monkeypatch, {"a_moves": "other"})
+    results = crosstalk.run_with_op_retries({"a": "optran 0 0 0 10n 6u 2u\n"}, tmp_path, 1, log=io.StringIO())
+    assert results[0][1] == "no crosstalk.dat written"
+    assert [name for name, _ in seen] == ["a_moves"]
+
+
+def test_operating_point_lost_at_every_step_fails(monkeypatch, tmp_path):
+    seen = scripted_runs(monkeypatch, {"b_moves": "op", "b_moves_op20ns": "op", "b_moves_op5ns": "op"})
+    results = crosstalk.run_with_op_retries({"b": "optran 0 0 0 10n 6u 2u\n"}, tmp_path, 1, log=io.StringIO())
+    assert results[0][0].name == "b_moves_op5ns" and results[0][1]
+    assert [steps for _, steps in seen] == [["optran 0 0 0 10n 6u 2u"], ["optran 0 0 0 20n 6u 2u"],
+                                            ["optran 0 0 0 5n 6u 2u"]]

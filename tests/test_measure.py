@@ -85,6 +85,71 @@ def test_low_only_command(tmp_path, capsys):
     assert linearity.main([str(table)]) == 1
 
 
+def test_endpoint_line_is_shared_by_every_reading():
+    codes = list(range(0, 64)) + [1023]
+    volts = straight(codes, gain=1.02)
+    volts[7] -= 0.25 * LSB * 1.02
+    inl, lsb = linearity.endpoint_inl(codes, volts)
+    assert lsb == pytest.approx(LSB * 1.02, rel=1e-12)
+    assert inl[7] == pytest.approx(-0.25, abs=1e-9)
+    assert linearity.low_codes_inl(codes, volts, 63) == pytest.approx(0.25, abs=1e-9)
+    assert linearity.endpoint_inl(codes[:64], volts[:64])[0] == linearity.endpoint_errors(codes[:64], volts[:64])[0]
+
+
+def test_endpoint_line_of_a_falling_transfer_fails():
+    with pytest.raises(linearity.LinearityError, match="does not rise from end to end"):
+        linearity.endpoint_inl([0, 32, 64], [0.2, 0.19, 0.18])
+
+
+# sweeps of spaced codes, read on a 2x transfer
+
+WIDE_LSB = 0.6 / 1024
+SPACED_CODES = list(range(0, 1024, 32)) + [1023]
+
+
+def spaced(bows):
+    """A 2x-span transfer at SPACED_CODES with the points of bows moved by their amounts in LSB."""
+    volts = [0.15 + code * WIDE_LSB for code in SPACED_CODES]
+    for index, bow in bows.items():
+        volts[index] += bow * WIDE_LSB
+    return volts
+
+
+@pytest.mark.parametrize("bows", [{1: 0.3, -2: -0.1}, {1: 0.1, -2: -0.3}])
+def test_spaced_sweep_finds_its_worst_point_first_or_last(bows):
+    found = linearity.spaced_figures(SPACED_CODES, spaced(bows))
+    assert sorted(found) == ["inl_abs_max_lsb", "lsb_uv"]
+    assert found["inl_abs_max_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert found["lsb_uv"] == pytest.approx(585.9375, abs=0.01)
+
+
+@pytest.mark.parametrize("codes", [[0, 32, 32, 64], [0, 64, 32, 96], [0, 1023], [0, 32, 64, 64.2]])
+def test_spaced_sweep_with_codes_that_do_not_rise_fails(codes):
+    with pytest.raises(linearity.LinearityError):
+        linearity.spaced_figures(codes, straight(codes))
+
+
+def test_spaced_sweep_with_unmatched_lengths_fails():
+    with pytest.raises(linearity.LinearityError, match="matching"):
+        linearity.spaced_figures(SPACED_CODES, spaced({})[:-1])
+
+
+def test_spaced_command(tmp_path, capsys):
+    table = tmp_path / "spaced.dat"
+    rows = [f"{code} {volt:.9e}" for code, volt in zip(SPACED_CODES, spaced({16: 0.3}))]
+    table.write_text(" code vout\n" + "\n".join(rows) + "\n")
+    assert linearity.main([str(table), "--spaced"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert sorted(printed) == ["inl_abs_max_lsb", "lsb_uv"]
+    assert float(printed["inl_abs_max_lsb"]) == pytest.approx(0.3, abs=0.01)
+    assert float(printed["lsb_uv"]) == pytest.approx(585.9375, abs=0.01)
+    # read as a sweep of every code, the gaps are missing codes
+    assert linearity.main([str(table)]) == 1
+    with pytest.raises(SystemExit) as stop:
+        linearity.main([str(table), "--spaced", "--low", "63"])
+    assert stop.value.code != 0
+
+
 def test_missing_code_fails():
     codes = [0, 1, 2, 4, 5]
     with pytest.raises(linearity.LinearityError):
@@ -170,12 +235,12 @@ def test_times_must_rise():
 
 # whole-macro transient
 
-def top_waveforms(rise_tau, fall_tau, vdd=1.2, bow=0.0):
+def top_waveforms(rise_tau, fall_tau, vdd=1.2, bow=0.0, lsb=LSB):
     """Release at 1 us, READY at 4 us, code 0 until 10 us, then 1023, 0, 256, 512, 768, 1008 for 10 us each."""
     step = 5e-9
     times = [index * step for index in range(int(80e-6 / step) + 1)]
     schedule = [(0.0, 0), (10e-6, 1023), (20e-6, 0), (30e-6, 256), (40e-6, 512), (50e-6, 768), (60e-6, 1008)]
-    ideal = lambda code: 0.15 + code * LSB + bow * LSB * math.sin(math.pi * code / 1023)
+    ideal = lambda code: 0.15 + code * lsb + bow * lsb * math.sin(math.pi * code / 1023)
     out, codes, level, target, since = [], [], 0.0, ideal(0), 1e-6
     for time in times:
         code = [code for start, code in schedule if start <= time][-1]
@@ -228,6 +293,44 @@ def test_top_command_fails_on_a_missing_column(tmp_path):
     table = tmp_path / "top.dat"
     table.write_text(" time vload vpd\n0 0 1.2\n1e-9 0 1.2\n")
     assert top.main([str(table), "--vdd", "1.2"]) == 1
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(0.3e-6, 0.1e-6), (0.1e-6, 0.3e-6)])
+def test_top_in_the_wide_lsb(rise_tau, fall_tau):
+    waveforms = top_waveforms(rise_tau, fall_tau)
+    unity = top.figures(*waveforms)
+    wide = top.figures(*waveforms, lsb=WIDE_LSB)
+    slow = max(rise_tau, fall_tau)
+    assert wide["ready_err_lsb"] * 2 == pytest.approx(unity["ready_err_lsb"], rel=1e-12)
+    assert wide["wake_us"] == pytest.approx(rise_tau * math.log(0.15 / WIDE_LSB) * 1e6, rel=0.02)
+    assert wide["settle_us"] == pytest.approx(slow * math.log(1023 * LSB / WIDE_LSB) * 1e6, rel=0.02)
+    assert wide["inl_abs_max_lsb"] == unity["inl_abs_max_lsb"]
+
+
+def test_top_of_a_wide_transfer():
+    found = top.figures(*top_waveforms(0.1e-6, 0.2e-6, bow=0.7, lsb=WIDE_LSB), lsb=WIDE_LSB)
+    assert found["settle_us"] == pytest.approx(0.2 * math.log(1023), rel=0.02)
+    assert found["inl_abs_max_lsb"] == pytest.approx(0.7, abs=0.02)
+
+
+def test_top_command_with_the_wide_span(tmp_path, capsys):
+    times, out, pd, ready, bits, vdd, tail, out_en = top_waveforms(0.5e-6, 0.3e-6)
+    columns = {"time": times, "vload": out, "vpd": pd, "vready": ready, "vtail": tail, "vouten": out_en}
+    columns.update({f"vcode{bit}": bits[bit] for bit in range(top.BITS)})
+    table = tmp_path / "top.dat"
+    table.write_text(" " + " ".join(columns) + "\n" + "".join(
+        " ".join(f"{values[index]:.12e}" for values in columns.values()) + "\n" for index in range(len(times))))
+    found = []
+    for span in ("1", "2"):
+        assert top.main([str(table), "--vdd", "1.2", "--span", span]) == 0
+        found.append(dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()))
+    unity, wide = ({name: float(value) for name, value in printed.items()} for printed in found)
+    assert unity["ready_err_lsb"] == pytest.approx(0.15 * math.exp(-6) / LSB, rel=0.05)
+    assert wide["ready_err_lsb"] * 2 == pytest.approx(unity["ready_err_lsb"], rel=1e-5)
+    assert wide["inl_abs_max_lsb"] == unity["inl_abs_max_lsb"]
+    with pytest.raises(SystemExit) as stop:
+        top.main([str(table), "--vdd", "1.2", "--span", "4"])
+    assert stop.value.code != 0
 
 
 def test_wrdata_reads_names_and_rows(tmp_path):

@@ -20,9 +20,12 @@ def results(tmp_path):
           [(code, 0.15 + code * 0.3 / 1023 + 1e-6 * math.sin(code / 50)) for code in range(1024)])
     for corner in plots.CORNERS:
         times = [index * 10e-9 for index in range(800)]
-        write(spec / "top" / corner / "top.dat", ["time", "vload"], [(time, 0.15 if time < 5.5e-6 else 0.45) for time in times])
-        write(spec / "loop" / corner / "loop.dat", ["frequency", "freq", "gain_db", "phase"],
-              [(10 ** (3 + step / 10), 10 ** (3 + step / 10), 60 - 2 * step, -90 - step) for step in range(40)])
+        for bench, top_level in (("top", 0.45), ("top_2x", 0.75)):
+            write(spec / bench / corner / "top.dat", ["time", "vload"],
+                  [(time, 0.15 if time < 4.8e-6 else top_level) for time in times])
+        for bench in ("loop", "loop_2x"):
+            write(spec / bench / corner / "loop.dat", ["frequency", "freq", "gain_db", "phase"],
+                  [(10 ** (3 + step / 10), 10 ** (3 + step / 10), 60 - 2 * step, -90 - step) for step in range(40)])
     write(spec / "model" / "slow" / "yield.dat", ["sample", "inl_max_lsb"], [(sample, 0.3 + sample / 1000) for sample in range(1000)])
     return tmp_path / "cruvia"
 
@@ -30,7 +33,9 @@ def results(tmp_path):
 def test_every_plot_is_made_from_its_table(tmp_path):
     out = tmp_path / "plots"
     assert plots.main([str(results(tmp_path)), str(out), "--run", "test run"]) == 0
-    assert sorted(path.name for path in out.iterdir()) == ["inl_yield.png", "loop_gain.png", "transfer_inl_dnl.png", "wake_and_step.png"]
+    assert sorted(path.name for path in out.iterdir()) == ["inl_yield.png", "loop_gain.png", "loop_gain_2x.png",
+                                                           "transfer_inl_dnl.png", "wake_and_step.png",
+                                                           "wake_and_step_2x.png"]
 
 
 def test_missing_table_fails_and_names_it(tmp_path, capsys):
@@ -38,6 +43,13 @@ def test_missing_table_fails_and_names_it(tmp_path, capsys):
     (folder / "spec" / "loop" / "slow" / "loop.dat").unlink()
     assert plots.main([str(folder), str(tmp_path / "plots"), "--run", "test run"]) == 1
     assert "loop/slow/loop.dat is missing" in capsys.readouterr().err
+
+
+def test_missing_2x_table_fails_and_names_it(tmp_path, capsys):
+    folder = results(tmp_path)
+    (folder / "spec" / "top_2x" / "fast" / "top.dat").unlink()
+    assert plots.main([str(folder), str(tmp_path / "plots"), "--run", "test run"]) == 1
+    assert "top_2x/fast/top.dat is missing" in capsys.readouterr().err
 
 
 def test_garbled_table_fails(tmp_path, capsys):

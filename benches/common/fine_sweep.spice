@@ -1,6 +1,6 @@
 * Highest segment read 20 ns before each code change, in unity feedback
 * The including deck also includes hold_codes.spice, which moves the codes.
-vfeedback fb out 0
+vfeedback fb fbd 0
 
 * KLU, as in the other transient benches: the fine sweep took 5.7 minutes at slow with it
 * (see doc/design_notes.rst).

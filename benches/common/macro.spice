@@ -1,6 +1,6 @@
 * Whole-macro harness: supply, references, clock, the macro and its load
-* The including deck drives pd_bench, enb_bench and the code sources codes0 to codes9 and
-* codesb0 to codesb9.
+* The including deck drives pd_bench, enb_bench, span_bench and the code sources codes0 to
+* codes9 and codesb0 to codesb9.
 * The supply ramps from 0 V and the transient starts with uic, because the operating
 * point of the macro in power-down fails at the slow process corners.
 
@@ -20,7 +20,7 @@ cclk clk 0 50f
 .include pins.spice
 
 xdut vdd 0 vrefp vrefn out outb code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 codeb8 codeb9 clk pd enb ready cruvia
++ codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 codeb8 codeb9 clk pd enb ready span cruvia
 
 .include ../../spice/cruvia.spice
 .include ../../spice/cruvia_core.spice

@@ -7,6 +7,8 @@ cpd pd 0 50f
 .include code_pins.spice
 renb enb_bench enb 1k
 cenb enb 0 50f
+rspan span_bench span 1k
+cspan span 0 50f
 
 rline out line 1k
 cline line 0 10p

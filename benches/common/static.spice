@@ -1,5 +1,6 @@
 * Static harness: string, bias and channel A with its decoder on a steady logic rail
-* The including deck sets the code on node ncode (a source named vcode) and ties fb to out.
+* The including deck sets the code on node ncode (a source named vcode) and ties fb to fbd.
+* SPAN follows span_mode, which a 2x deck sets to 1 after this file.
 
 vsupply vdd 0 {vdd}
 
@@ -76,35 +77,40 @@ cboost boost 0 50f
 vout_en_source out_en_bench 0 {vdd}
 rout_en out_en_bench out_en 1k
 cout_en out_en 0 50f
+.param span_mode=0
+vspan_source span_bench 0 {span_mode * vdd}
+rspan span_bench span 1k
+cspan span 0 50f
 
 xdecode code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 sa0 sa1 sa2 sa3 sa4 sa5
 + sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 sa16 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9
 + sb10 sb11 sb12 sb13 sb14 sb15 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16
 + u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 vdd 0 cruvia_decode
-xcore vdd 0 vrefp vrefn out fb sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13
+xcore vdd 0 vrefp vrefn out fb fbd sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13
 + sa14 sa15 sa16 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 u0 u1
 + u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25
-+ u26 u27 u28 u29 u30 u31 bias_en boost out_en pd pdb cruvia_core_a
++ u26 u27 u28 u29 u30 u31 bias_en boost out_en pd pdb span cruvia_core_a
 
 * reference line of the column ADCs
 rline out line 1k
 cline line 0 10p
 
 * Channel B is left out: parked, its tap switches would only add leakage to the string.
-* Its parked output stage would clamp ib1b and ib2b to the supply, so they are tied there.
+* Its parked output stage would clamp ib1b and ib2b to the supply, so they are tied there,
+* and its refbuf would open ibrb, which is tied to vss.
 * Left open they float on off switches, and the DC sweeps lose convergence.
-.subckt cruvia_core_a vdd vss vrefp vrefn out fb sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9
+.subckt cruvia_core_a vdd vss vrefp vrefn out fb fbd sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9
 + sa10 sa11 sa12 sa13 sa14 sa15 sa16 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12
 + sb13 sb14 sb15 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20
-+ u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 bias_en boost out_en pd pdb
++ u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 bias_en boost out_en pd pdb span
 xstring vrefp vrefn pdb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 + t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vss rstring
-xbias vdd vss bias_en boost pd pdb vss tail ib1 ib2 tailb vdd vdd bias
+xbias vdd vss bias_en boost pd pdb vss tail ib1 ib2 tailb vdd vdd ibr vss bias
 xa vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
 + t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11
 + sa12 sa13 sa14 sa15 sa16 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14
 + sb15 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23
-+ u24 u25 u26 u27 u28 u29 u30 u31 out fb tail ib1 ib2 out_en pd pdb cruvia_channel
++ u24 u25 u26 u27 u28 u29 u30 u31 out fb fbd tail ib1 ib2 ibr out_en pd pdb span cruvia_channel
 .ends cruvia_core_a
 
 .include ../../spice/cruvia_channel.spice

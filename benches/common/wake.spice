@@ -1,6 +1,6 @@
 * Whole-macro harness for transients from a supply ramp, sequencer in d_cosim
-* The including deck drives pd_bench, enb_bench and the code sources codes0 to codes9 and
-* codesb0 to codesb9.
+* The including deck drives pd_bench, enb_bench, span_bench and the code sources codes0 to
+* codes9 and codesb0 to codesb9.
 * It holds PD high while the supply ramps and starts the transient with uic, because the
 * operating point of the whole macro fails at slow and a failed one leaves latches
 * metastable.
@@ -23,7 +23,7 @@ vclk_source clk 0 sin({vdd / 2} {vdd / 2} 10meg 0.295u 0 -90)
 .include pins.spice
 
 xdut vdd 0 vrefp vrefn out outb code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 codeb8 codeb9 clk pd enb ready cruvia_cosim
++ codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 codeb8 codeb9 clk pd enb ready span cruvia_cosim
 
 .include cruvia_cosim.spice
 .include ../../spice/cruvia_core.spice
