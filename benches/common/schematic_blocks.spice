@@ -3,5 +3,7 @@
 .include ../../spice/tapsel.spice
 .include ../../spice/finesel.spice
 .include ../../spice/classab.spice
+.include ../../spice/span.spice
+.include ../../spice/refbuf.spice
 .include ../../spice/bias.spice
 .include ../../build/logic/cruvia_decode.spice
