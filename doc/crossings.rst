@@ -1,9 +1,9 @@
-.. Written by make crossings (scripts/crossings.py) from commit 0f082fc, run on 2026-12-23 15:15 UTC.
+.. Written by make crossings (scripts/crossings.py) from commit 788911b, run on 2026-12-25 08:54 UTC.
 
 Corner crossings
 ================
 
-These figures were written by ``make crossings`` (``scripts/crossings.py``) from commit 0f082fc, run on 2026-12-23 15:15 UTC in 46 minutes. The cell netlists were copied when the run began, and every bench read those copies.
+These figures were written by ``make crossings`` (``scripts/crossings.py``) from commit 788911b, run on 2026-12-25 08:54 UTC in 67 minutes. The cell netlists were copied when the run began, and every bench read those copies.
 
 The locked corners (typical, slow and fast) tie supply and temperature to the process. The specification's ranges of 1.14 V to 1.32 V and -20 C to 85 C also allow the crossings below, which are run once, outside CI. Each block is simulated with its shortest bench, as transistors from their schematics or, for a block drawn in the configuration, from its extraction, through ``signoff sim`` on a copy of ``signoff/cruvia.toml`` that holds these four corners in place of the locked ones.
 
@@ -52,40 +52,52 @@ A block's entry gives the figure that a row of the specification bounds, or else
      - ``ff_passives_wcs``
    * - ``rstring``
      - ``path``
-     - bus_err_lsb 0.0006115
-     - bus_err_lsb 0.002475
-     - bus_err_lsb 0.0002928
-     - bus_err_lsb 0.006894
+     - bus_err_lsb 0.04036
+     - bus_err_lsb 0.1021
+     - bus_err_lsb 0.03649
+     - bus_err_lsb 0.1181
    * - ``tapsel``
      - ``path``
-     - bus_err_lsb 0.0006115
-     - bus_err_lsb 0.002475
-     - bus_err_lsb 0.0002928
-     - bus_err_lsb 0.006894
+     - bus_err_lsb 0.04036
+     - bus_err_lsb 0.1021
+     - bus_err_lsb 0.03649
+     - bus_err_lsb 0.1181
    * - ``finesel``
      - ``path``
-     - bus_err_lsb 0.0006115
-     - bus_err_lsb 0.002475
-     - bus_err_lsb 0.0002928
-     - bus_err_lsb 0.006894
+     - bus_err_lsb 0.04036
+     - bus_err_lsb 0.1021
+     - bus_err_lsb 0.03649
+     - bus_err_lsb 0.1181
    * - ``unitpair``
      - ``amp_dc``
-     - fine_inl_lsb 0.0208
-     - fine_inl_lsb 0.01117
-     - fine_inl_lsb 0.02271
-     - fine_inl_lsb 0.01375
+     - fine_inl_lsb 0.03326
+     - fine_inl_lsb 0.03246
+     - fine_inl_lsb 0.02888
+     - fine_inl_lsb 0.03571
    * - ``pairs``
      - ``amp_dc``
-     - fine_inl_lsb 0.0208
-     - fine_inl_lsb 0.01117
-     - fine_inl_lsb 0.02271
-     - fine_inl_lsb 0.01375
+     - fine_inl_lsb 0.03326
+     - fine_inl_lsb 0.03246
+     - fine_inl_lsb 0.02888
+     - fine_inl_lsb 0.03571
    * - ``classab``
      - ``amp_dc``
-     - fine_inl_lsb 0.0208
-     - fine_inl_lsb 0.01117
-     - fine_inl_lsb 0.02271
-     - fine_inl_lsb 0.01375
+     - fine_inl_lsb 0.03326
+     - fine_inl_lsb 0.03246
+     - fine_inl_lsb 0.02888
+     - fine_inl_lsb 0.03571
+   * - ``span``
+     - ``loop_2x``
+     - pm_deg 75.66 to 79.99, met
+     - pm_deg 68.65 to 71.93, met
+     - pm_deg 66.86 to 69.98, met
+     - pm_deg 76.86 to 80.33, met
+   * - ``refbuf``
+     - ``refbuf``
+     - refbuf_pm_deg 71.41, met
+     - refbuf_pm_deg 60.79, met
+     - refbuf_pm_deg 63.2, met
+     - refbuf_pm_deg 67.15, met
    * - ``bias``
      - ``startup``
      - bias_ratio 1, met
@@ -100,16 +112,16 @@ A block's entry gives the figure that a row of the specification bounds, or else
      - ready_low_pd 1, met; ready_passes 1, met
    * - ``cruvia_decode``
      - ``loop``
-     - pm_deg 75.22 to 78.85, met
-     - pm_deg 71.15 to 74.57, met
-     - pm_deg 68.79 to 71.05, met
-     - pm_deg 76.6 to 79.97, met
+     - pm_deg 74.59 to 78.27, met
+     - pm_deg 70.49 to 73.89, met
+     - pm_deg 68.14 to 70.44, met
+     - pm_deg 76.08 to 79.43, met
    * - ``cruvia_seq``
      - ``pd``
-     - ivdd_ua 0.001293, met
-     - ivdd_ua 0.09034, met
-     - ivdd_ua 0.0006886, met
-     - ivdd_ua 0.1069, met
+     - ivdd_ua 0.007605, met
+     - ivdd_ua 0.3275, met
+     - ivdd_ua 0.005176, met
+     - ivdd_ua 0.385, met
 
 Figures
 -------
@@ -128,150 +140,198 @@ A bound comes from a row of the specification for that figure, applied here at e
      - Time (s)
    * - ``pd``
      - ``slow_cold_high``
-     - ivdd_ua 0.001293
+     - ivdd_ua 0.007605
      - ivdd_ua at most 1
      - ivdd_ua met
-     - 648
+     - 909
    * - ``pd``
      - ``fast_hot_low``
-     - ivdd_ua 0.09034
+     - ivdd_ua 0.3275
      - ivdd_ua at most 1
      - ivdd_ua met
-     - 572
+     - 763
    * - ``pd``
      - ``ss_passives_bcs``
-     - ivdd_ua 0.0006886
+     - ivdd_ua 0.005176
      - ivdd_ua at most 1
      - ivdd_ua met
-     - 735
+     - 919
    * - ``pd``
      - ``ff_passives_wcs``
-     - ivdd_ua 0.1069
+     - ivdd_ua 0.385
      - ivdd_ua at most 1
      - ivdd_ua met
-     - 510
+     - 753
    * - ``pwrctl``
      - ``slow_cold_high``
-     - vddl_rise_ns 13, rstn_delay_ns 212.1, vddl_droop_mv 80.58, ready_low_pd 1, ready_passes 1, ipd_na 0.7536
+     - vddl_rise_ns 12.99, rstn_delay_ns 212, vddl_droop_mv 80.53, ready_low_pd 1, ready_passes 1, ipd_na 0.8646
      - ready_low_pd 1, ready_passes 1
      - ready_low_pd met, ready_passes met
-     - 1060
+     - 588
    * - ``pwrctl``
      - ``fast_hot_low``
-     - vddl_rise_ns 16.9, rstn_delay_ns 136, vddl_droop_mv 75.49, ready_low_pd 1, ready_passes 1, ipd_na 14.75
+     - vddl_rise_ns 16.9, rstn_delay_ns 136, vddl_droop_mv 75.53, ready_low_pd 1, ready_passes 1, ipd_na 21.71
      - ready_low_pd 1, ready_passes 1
      - ready_low_pd met, ready_passes met
-     - 964
+     - 532
    * - ``pwrctl``
      - ``ss_passives_bcs``
-     - vddl_rise_ns 15.88, rstn_delay_ns 158.7, vddl_droop_mv 63.95, ready_low_pd 1, ready_passes 1, ipd_na 0.6835
+     - vddl_rise_ns 15.88, rstn_delay_ns 158.7, vddl_droop_mv 63.96, ready_low_pd 1, ready_passes 1, ipd_na 0.7561
      - ready_low_pd 1, ready_passes 1
      - ready_low_pd met, ready_passes met
-     - 1026
+     - 557
    * - ``pwrctl``
      - ``ff_passives_wcs``
-     - vddl_rise_ns 14.53, rstn_delay_ns 192.4, vddl_droop_mv 98.71, ready_low_pd 1, ready_passes 1, ipd_na 16.96
+     - vddl_rise_ns 14.53, rstn_delay_ns 192.4, vddl_droop_mv 98.71, ready_low_pd 1, ready_passes 1, ipd_na 25.21
      - ready_low_pd 1, ready_passes 1
      - ready_low_pd met, ready_passes met
-     - 1069
+     - 616
    * - ``path``
      - ``slow_cold_high``
-     - bus_err_lsb 0.0006115, bus_settle_ns 6.515, unit_settle_ns 3.243, jump_settle_ns 70.9, glitch_lsb 0.5297, iref_ua 6.849, ipd_na 0.2163
+     - bus_err_lsb 0.04036, bus_settle_ns 515.9, unit_settle_ns 3.495, jump_settle_ns 553.5, glitch_lsb 0.568, iref_ua 6.85, ipd_na 2.954
      - \ 
      - printed
-     - 220
+     - 531
    * - ``path``
      - ``fast_hot_low``
-     - bus_err_lsb 0.002475, bus_settle_ns 4.651, unit_settle_ns 2.751, jump_settle_ns 91.49, glitch_lsb 0.585, iref_ua 8.159, ipd_na 26.69
+     - bus_err_lsb 0.1021, bus_settle_ns 572.4, unit_settle_ns 3.093, jump_settle_ns 659.3, glitch_lsb 0.5965, iref_ua 8.161, ipd_na 87.92
      - \ 
      - printed
-     - 162
+     - 216
    * - ``path``
      - ``ss_passives_bcs``
-     - bus_err_lsb 0.0002928, bus_settle_ns 8.7, unit_settle_ns 4.672, jump_settle_ns 56.02, glitch_lsb 0.5306, iref_ua 8.279, ipd_na 0.1738
+     - bus_err_lsb 0.03649, bus_settle_ns 554.9, unit_settle_ns 4.829, jump_settle_ns 590.3, glitch_lsb 0.5402, iref_ua 8.28, ipd_na 2.222
      - \ 
      - printed
-     - 243
+     - 874
    * - ``path``
      - ``ff_passives_wcs``
-     - bus_err_lsb 0.006894, bus_settle_ns 4.006, unit_settle_ns 1.493, jump_settle_ns 92.66, glitch_lsb 0.7568, iref_ua 6.736, ipd_na 28.97
+     - bus_err_lsb 0.1181, bus_settle_ns 581.2, unit_settle_ns 1.401, jump_settle_ns 675.7, glitch_lsb 0.7806, iref_ua 6.738, ipd_na 102.2
      - \ 
      - printed
-     - 169
+     - 217
+   * - ``loop_2x``
+     - ``slow_cold_high``
+     - pm_deg 75.66 to 79.99, ugf_mhz 1.869 to 1.943
+     - pm_deg at least 55
+     - pm_deg met
+     - 777
+   * - ``loop_2x``
+     - ``fast_hot_low``
+     - pm_deg 68.65 to 71.93, ugf_mhz 2.172 to 2.241
+     - pm_deg at least 55
+     - pm_deg met
+     - 616
+   * - ``loop_2x``
+     - ``ss_passives_bcs``
+     - pm_deg 66.86 to 69.98, ugf_mhz 2.302 to 2.392
+     - pm_deg at least 55
+     - pm_deg met
+     - 820
+   * - ``loop_2x``
+     - ``ff_passives_wcs``
+     - pm_deg 76.86 to 80.33, ugf_mhz 1.702 to 1.756
+     - pm_deg at least 55
+     - pm_deg met
+     - 699
    * - ``loop``
      - ``slow_cold_high``
-     - pm_deg 75.22 to 78.85, ugf_mhz 1.757 to 1.795
+     - pm_deg 74.59 to 78.27, ugf_mhz 1.783 to 1.822
      - pm_deg at least 55
      - pm_deg met
-     - 63
+     - 393
    * - ``loop``
      - ``fast_hot_low``
-     - pm_deg 71.15 to 74.57, ugf_mhz 2.153 to 2.21
+     - pm_deg 70.49 to 73.89, ugf_mhz 2.177 to 2.232
      - pm_deg at least 55
      - pm_deg met
-     - 37
+     - 333
    * - ``loop``
      - ``ss_passives_bcs``
-     - pm_deg 68.79 to 71.05, ugf_mhz 2.283 to 2.334
+     - pm_deg 68.14 to 70.44, ugf_mhz 2.313 to 2.365
      - pm_deg at least 55
      - pm_deg met
-     - 74
+     - 344
    * - ``loop``
      - ``ff_passives_wcs``
-     - pm_deg 76.6 to 79.97, ugf_mhz 1.612 to 1.651
+     - pm_deg 76.08 to 79.43, ugf_mhz 1.63 to 1.667
      - pm_deg at least 55
      - pm_deg met
-     - 36
+     - 304
+   * - ``refbuf``
+     - ``slow_cold_high``
+     - refbuf_pm_deg 71.41, refbuf_ugf_mhz 2.302, refbuf_vn_uv 44.09, refbuf_bow_uv 3.855, refbuf_ivdd_ua 7.003, refbuf_start_us 0.7435
+     - refbuf_pm_deg at least 55
+     - refbuf_pm_deg met
+     - 5
+   * - ``refbuf``
+     - ``fast_hot_low``
+     - refbuf_pm_deg 60.79, refbuf_ugf_mhz 1.865, refbuf_vn_uv 60.08, refbuf_bow_uv 22.47, refbuf_ivdd_ua 6.999, refbuf_start_us 0.8429
+     - refbuf_pm_deg at least 55
+     - refbuf_pm_deg met
+     - 4
+   * - ``refbuf``
+     - ``ss_passives_bcs``
+     - refbuf_pm_deg 63.2, refbuf_ugf_mhz 2.682, refbuf_vn_uv 44.38, refbuf_bow_uv 5.223, refbuf_ivdd_ua 6.985, refbuf_start_us 0.7748
+     - refbuf_pm_deg at least 55
+     - refbuf_pm_deg met
+     - 3
+   * - ``refbuf``
+     - ``ff_passives_wcs``
+     - refbuf_pm_deg 67.15, refbuf_ugf_mhz 1.609, refbuf_vn_uv 59.71, refbuf_bow_uv 18.53, refbuf_ivdd_ua 7.011, refbuf_start_us 0.7467
+     - refbuf_pm_deg at least 55
+     - refbuf_pm_deg met
+     - 3
    * - ``startup``
      - ``slow_cold_high``
-     - bias_ratio 1, tail_ua 0.8466, boost_ua 8.111, tail_settle_us 1.828, ipd_na 1.496
+     - bias_ratio 1, tail_ua 0.8465, boost_ua 8.179, tail_settle_us 1.793, ipd_na 2.504
      - bias_ratio 0.95 to 1.05
      - bias_ratio met
-     - 37
+     - 41
    * - ``startup``
      - ``fast_hot_low``
-     - bias_ratio 1, tail_ua 1.279, boost_ua 11.87, tail_settle_us 1.736, ipd_na 21.17
-     - bias_ratio 0.95 to 1.05
-     - bias_ratio met
-     - 33
-   * - ``startup``
-     - ``ss_passives_bcs``
-     - bias_ratio 1, tail_ua 0.9451, boost_ua 8.898, tail_settle_us 1.709, ipd_na 1.185
+     - bias_ratio 1, tail_ua 1.279, boost_ua 11.94, tail_settle_us 1.671, ipd_na 34.55
      - bias_ratio 0.95 to 1.05
      - bias_ratio met
      - 30
    * - ``startup``
-     - ``ff_passives_wcs``
-     - bias_ratio 1, tail_ua 1.12, boost_ua 10.57, tail_settle_us 1.886, ipd_na 29.21
+     - ``ss_passives_bcs``
+     - bias_ratio 1, tail_ua 0.9451, boost_ua 8.913, tail_settle_us 1.676, ipd_na 2.171
      - bias_ratio 0.95 to 1.05
      - bias_ratio met
-     - 28
+     - 37
+   * - ``startup``
+     - ``ff_passives_wcs``
+     - bias_ratio 1, tail_ua 1.119, boost_ua 10.66, tail_settle_us 1.816, ipd_na 44.12
+     - bias_ratio 0.95 to 1.05
+     - bias_ratio met
+     - 36
    * - ``amp_dc``
      - ``slow_cold_high``
-     - fine_inl_lsb 0.0208, amp_inl_lsb 0.05795, vos_mv 0.4978, vds_mirror_min_mv 296, vsd_pair_min_mv 233.6, ivdd_ua 30.64
+     - fine_inl_lsb 0.03326, amp_inl_lsb 0.08886, vos_mv 1.548, vds_mirror_min_mv 264, vsd_pair_min_mv 234.1, ivdd_ua 30.65
      - \ 
      - printed
-     - 9
+     - 8
    * - ``amp_dc``
      - ``fast_hot_low``
-     - fine_inl_lsb 0.01117, amp_inl_lsb 0.1158, vos_mv 0.6498, vds_mirror_min_mv 139.9, vsd_pair_min_mv 202.5, ivdd_ua 34.96
+     - fine_inl_lsb 0.03246, amp_inl_lsb 0.1765, vos_mv 3.585, vds_mirror_min_mv 98.01, vsd_pair_min_mv 204, ivdd_ua 34.98
      - \ 
      - printed
-     - 11
+     - 7
    * - ``amp_dc``
      - ``ss_passives_bcs``
-     - fine_inl_lsb 0.02271, amp_inl_lsb 0.05082, vos_mv 0.1945, vds_mirror_min_mv 296.1, vsd_pair_min_mv 238.8, ivdd_ua 27.92
+     - fine_inl_lsb 0.02888, amp_inl_lsb 0.0816, vos_mv 1.232, vds_mirror_min_mv 264.1, vsd_pair_min_mv 239.3, ivdd_ua 27.93
      - \ 
      - printed
-     - 10
+     - 7
    * - ``amp_dc``
      - ``ff_passives_wcs``
-     - fine_inl_lsb 0.01375, amp_inl_lsb 0.1292, vos_mv 1.023, vds_mirror_min_mv 139.8, vsd_pair_min_mv 198.5, ivdd_ua 36.94
+     - fine_inl_lsb 0.03571, amp_inl_lsb 0.1888, vos_mv 3.958, vds_mirror_min_mv 97.9, vsd_pair_min_mv 200, ivdd_ua 36.96
      - \ 
      - printed
-     - 9
+     - 7
 
 Runs
 ----
 
-Every run's deck and log are under ``build/crossings/CROSSING-BENCH/spec``, and ``sim.out`` there holds what ``signoff sim`` printed. A run's time is its wall-clock time, with up to three runs at once. All 24 runs printed their figures.
+Every run's deck and log are under ``build/crossings/CROSSING-BENCH/spec``, and ``sim.out`` there holds what ``signoff sim`` printed. A run's time is its wall-clock time, with up to three runs at once. All 32 runs printed their figures.

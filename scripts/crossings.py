@@ -32,6 +32,8 @@ BENCHES = {
     "unitpair": "amp_dc",
     "pairs": "amp_dc",
     "classab": "amp_dc",
+    "span": "loop_2x",
+    "refbuf": "refbuf",
     "bias": "startup",
     "pwrctl": "pwrctl",
     "cruvia_decode": "loop",
@@ -46,13 +48,15 @@ SHOWN = {
     "startup": ["bias_ratio", "tail_ua", "boost_ua", "tail_settle_us", "ipd_na"],
     "pwrctl": ["vddl_rise_ns", "rstn_delay_ns", "vddl_droop_mv", "ready_low_pd", "ready_passes", "ipd_na"],
     "loop": ["pm_deg", "ugf_mhz"],
+    "loop_2x": ["pm_deg", "ugf_mhz"],
+    "refbuf": ["refbuf_pm_deg", "refbuf_ugf_mhz", "refbuf_vn_uv", "refbuf_bow_uv", "refbuf_ivdd_ua", "refbuf_start_us"],
     "pd": ["ivdd_ua"],
 }
 
 # Figures that must be 1, as the deck prints a pass as 1 and a miss as 0
 FLAGS = {"pwrctl.ready_low_pd", "pwrctl.ready_passes"}
 
-LONGEST_FIRST = ["pd", "pwrctl", "path", "loop", "startup", "amp_dc"]
+LONGEST_FIRST = ["pd", "pwrctl", "path", "loop_2x", "loop", "refbuf", "startup", "amp_dc"]
 MOST_AT_ONCE = 3
 
 VALUE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")

@@ -8,6 +8,8 @@ import crossings  # noqa: E402
 
 LIMITS = {
     "loop.pm_deg": {"min": 55, "unit": "deg"},
+    "loop_2x.pm_deg": {"min": 55, "unit": "deg"},
+    "refbuf.refbuf_pm_deg": {"min": 55, "unit": "deg"},
     "pd.ivdd_ua": {"max": 1.0, "unit": "uA"},
     "startup.bias_ratio": {"min": 0.95, "max": 1.05},
 }
@@ -19,6 +21,8 @@ STAND_IN = {
     "pwrctl": {"ready_low_pd": [1.0], "ready_passes": [1.0], "ipd_na": [2.0]},
     "loop": {"pm_deg": [72.1, 54.0, 75.3]},
     "pd": {"ivdd_ua": [0.1]},
+    "loop_2x": {"pm_deg": [70.2, 68.7, 77.9]},
+    "refbuf": {"refbuf_pm_deg": [60.6], "refbuf_vn_uv": [55.0]},
 }
 
 
@@ -60,7 +64,7 @@ def test_a_failed_run_shows_its_reason():
     text = crossings.page(entries(("pd", "fast_hot_low")), LIMITS, "abc1234", [], "2026-01-01 00:00 UTC", 30,
                           "signoff/cruvia.toml")
     assert "failed: ngspice: Timestep too small" in text
-    assert "1 of 24 runs failed." in text
+    assert "1 of 32 runs failed." in text
 
 
 @pytest.mark.parametrize("output, code, figures, failure", [
@@ -91,7 +95,7 @@ def test_config_without_a_bench_fails(tmp_path, capsys):
     (tmp_path / "x.limits.toml").write_text('kind = "models"\nkit = "ihp-sg13g2"\n')
     (tmp_path / "x.toml").write_text(f'include = "{tmp_path / "x.limits.toml"}"\n\n[[bench]]\nname = "pd"\ndeck = "benches/pd.sp"\n')
     assert crossings.main([str(tmp_path / "out.rst"), "--config", str(tmp_path / "x.toml")]) == 2
-    assert "has no bench amp_dc, loop, path, pwrctl, startup" in capsys.readouterr().err
+    assert "has no bench amp_dc, loop, loop_2x, path, pwrctl, refbuf, startup" in capsys.readouterr().err
 
 
 def test_written_toml_reads_back():
