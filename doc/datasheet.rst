@@ -47,6 +47,10 @@ Pins
    * - ENB
      - digital in
      - channel B on; static, changed only while PD is high
+   * - SPAN
+     - digital in
+     - 0: OUT and OUTB from 0.15 V to 0.45 V (LSB 293 uV); 1: from 0.15 V to 0.75 V
+       (LSB 586 uV), both channels; static, changed only while PD is high
    * - CLK
      - digital in
      - 10 MHz, may keep running in power-down
@@ -97,6 +101,28 @@ Channel B parked (ENB low)
    Channel B's tap and unit selectors, amplifier and output stage are held exactly as in
    power-down, and its bias sinks are off, while channel A runs. ENB may change only while
    PD is high. A floating ENB draws no current in power-down.
+
+2x span (SPAN high)
+   Each channel closes its loop through two equal 100 kohm rppd resistors from the
+   line drive to the amplifier's input, with 0.7 pF across the upper one, and the lower
+   end sits on VB. VB is tap t0 (0.15 V) copied by the channel's own reference buffer,
+   so the output is VB + 2 (Vint - VB): code 0 still gives 0.15 V, and code 1023 gives
+   0.75 V. Half of the Miller capacitor is switched out, which keeps the loop's
+   crossover and slew rate close to unity mode. Each buffer draws 7 uA and each divider
+   up to 3 uA. The buffer starts with the bias, so the wake-up sequence is the same in
+   both modes.
+
+Changing SPAN
+   SPAN may change only while PD is high. SPAN enters only a NAND gate with PDB, so a
+   floating SPAN can draw no current in power-down. That is by construction, since bench pd
+   holds SPAN high and no bench leaves it floating.
+   If SPAN moves while PD is low, the feedback path, the Miller half and the reference
+   buffer change at once, and READY stays high. The buffer needs about 0.7 us to start
+   (bench refbuf), and the line then slews to its new level and settles. This case is
+   not simulated, so the line must be taken as invalid after such a change for at least
+   the wake-up time. The supported way is a pass through power-down, which bench active
+   checks: its second wake changes the mode, and READY comes with the line within 1 LSB
+   of its 2x level.
 
 Active
    A new code is decoded at once. At a segment boundary only one unit and the idle bus
@@ -226,8 +252,10 @@ capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs).
      - schematic
 
 With channel B and the precharged tap selector in, these figures changed or are new.
-All come from ``bash .ci/run`` on a clean clone of commit 1d878aa, in which both
-configurations end with SIGNOFF PASS; ``README.md`` has the whole list.
+These come from ``bash .ci/run`` on a clean clone of commit bf9addb (SPAN low), in which
+both configurations end with SIGNOFF PASS, except the rows that name the run of 1d878aa:
+the current with ENB low was not printed later, and the later power-down figure is taken
+with SPAN high (2x table). ``README.md`` has the whole list.
 
 .. list-table::
    :header-rows: 1
@@ -240,46 +268,46 @@ configurations end with SIGNOFF PASS; ``README.md`` has the whole list.
      - Run
    * - Crosstalk, held line's worst peak over six cases (LSB)
      - 1
-     - 0.549
+     - 0.550
      - 0.482
-     - 0.647
-     - CI run of 1d878aa
+     - 0.648
+     - CI run of bf9addb
    * - Channel B settling, 0.15 to 0.45 V (us)
      - 2
-     - 0.639
-     - 0.832
-     - 0.481
-     - CI run of 1d878aa
+     - 0.634
+     - 0.822
+     - 0.483
+     - CI run of bf9addb
    * - Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV)
      - 2.1
-     - 1.67
+     - 1.64
      -
      -
-     - CI run of 1d878aa
+     - CI run of bf9addb
    * - Midscale offset sigma, 30 samples, 1.14 V (mV)
      - 1.5 (stretch)
-     - 1.15
+     - 1.04
      -
      -
-     - CI run of 1d878aa
+     - CI run of bf9addb
    * - INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB)
      - 0.5
-     - 0.170
+     - 0.171
      - 0.143
-     - 0.345
-     - CI run of 1d878aa
+     - 0.346
+     - CI run of bf9addb
    * - Settling of the 0.15 to 0.45 V step, B on (us)
      - 2
-     - 0.632
-     - 0.826
-     - 0.479
-     - CI run of 1d878aa
+     - 0.629
+     - 0.815
+     - 0.481
+     - CI run of bf9addb
    * - Active VDD current, both channels at 512 (uA)
      - 100
      - 67.5
      -
      -
-     - CI run of 1d878aa
+     - CI run of bf9addb
    * - Same, ENB low (uA)
      -
      - 35.5
@@ -301,6 +329,100 @@ density the mirror diode sits up to 60 mV below x, which adds about 3 mV of syst
 offset at fast (4.0 mV with no mismatch against 1.0 mV before). No row judges it, and
 the difference between the channels cancels it.
 
+In 2x span (SPAN high) these figures come from ``bash .ci/run`` on a clean clone of
+commit bf9addb, in which both configurations end with SIGNOFF PASS. The earlier run of
+5ff10f1 gave the same 2x figures, and its tables drew the 2x curves below. The step is
+judged to 1 LSB of 586 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run
+   * - Fine-segment INL in 2x, highest segment (LSB)
+     - 0.5
+     - 0.0222
+     - 0.0268
+     - 0.0238
+     - CI run of bf9addb
+   * - INL in 2x over codes 32 k and 1023 (LSB)
+     - 0.5
+     - 0.316
+     - 0.299
+     - 0.473
+     - CI run of bf9addb
+   * - Settling of the 0.15 to 0.75 V step to 1 LSB of 586 uV (us)
+     - 2
+     - 0.86
+     - 1.11
+     - 0.644
+     - CI run of bf9addb
+   * - Wake-up in 2x to 1 LSB (us)
+     - 5
+     - 2.67
+     - 2.8
+     - 2.55
+     - CI run of bf9addb
+   * - Phase margin in 2x, worst of codes 0, 512, 1023, two injections (deg)
+     - at least 55
+     - 72.7
+     - 74.5
+     - 68.7
+     - CI run of bf9addb
+   * - Phase margin of refbuf into its divider (deg)
+     - at least 55
+     - 65.7
+     - 71.5
+     - 60.6
+     - CI run of bf9addb
+   * - Output noise in 2x, 1 kHz to 1 MHz (uV rms)
+     - 150
+     - 119.2
+     - 112.3
+     - 125.6
+     - CI run of bf9addb
+   * - Active VDD current in 2x, both channels at 512 (uA)
+     - 100
+     - 84.8
+     - 
+     - 
+     - CI run of bf9addb
+   * - Crosstalk in 2x, held line's worst peak over six cases (LSB)
+     - 1
+     - 0.364
+     - 0.331
+     - 0.412
+     - CI run of bf9addb
+   * - Line at READY after a wake that changes to 2x (LSB)
+     - 1
+     - 0.0133
+     - 0.0168
+     - 0.00646
+     - CI run of bf9addb
+   * - READY after that wake (us)
+     - 5
+     - 3.93
+     - 3.93
+     - 3.93
+     - CI run of bf9addb
+   * - Power-down VDD current, SPAN and ENB high (uA)
+     - 1
+     - 
+     - 
+     - 0.385
+     - CI run of bf9addb
+
+In 2x, code 0 reads 158.3, 156.8 and 162.4 mV and the LSB is 567, 568 and 565 uV at
+typical, slow and fast: the offset and gain errors of unity mode, doubled about VB.
+No row judges them, and the endpoint fit of the span INL takes them out. The reference
+buffer of each channel draws 7 uA and its divider up to 3 uA. When the output stage is
+enabled during a wake-up in 2x, the line jumps to about 0.35 V for some tens of ns before
+it settles (curve below), as the unity line does to a smaller height.
+
 The logic passes its self-checking testbench on the RTL and on the gate-level netlist
 with no failure, and after the stock OpenROAD flow it has 37.8 ns of setup slack and
 0.124 ns of hold slack at the flow's slow and fast corners with a 5 % derate, with no
@@ -309,8 +431,9 @@ routing violation (263 cells, 118.7 x 118.7 um with the platform's power rings).
 Curves
 ------
 
-Every plot was made by ``make plots`` (``scripts/plots.py``) from the tables of the CI
-run above, and names that run.
+Every plot was made by ``make plots`` (``scripts/plots.py``) from the tables of a CI
+run, and names that run: the yield histogram comes from the run of f777959, the others
+from that of 5ff10f1.
 
 .. image:: plots/transfer_inl_dnl.png
    :alt: INL and DNL of all 1024 codes at typical
@@ -330,6 +453,18 @@ step from 0.15 V to 0.45 V.
 
 The loop gain at midscale into the line load.
 
+.. image:: plots/wake_and_step_2x.png
+   :alt: Wake-up and the step from code 0 to 1023 in 2x span at three corners
+
+The same in 2x span: the step runs from 0.16 V to 0.74 V.
+
+.. image:: plots/loop_gain_2x.png
+   :alt: Loop gain and phase in 2x span at code 512 at three corners
+
+The 2x loop gain at midscale, from two injections at the divider's midpoint. Its
+crossover and margin are close to unity mode's, because half of the Miller capacitor is
+switched out.
+
 .. image:: plots/inl_yield.png
    :alt: Histogram of the largest INL of each of 1000 model samples at slow
 
@@ -344,8 +479,11 @@ with a ring of dummies, the tail-line diodes below and the interdigitated mirror
 Open items
 ----------
 
-The 2x span mode of the specification's later work is not built yet. Only the unit-pair
-array is drawn; the other blocks are simulated as their schematics. Each tap selector
+Only the unit-pair array is drawn; the other blocks, span and refbuf among them, are
+simulated as their schematics. Bench transfer runs with rshunt (1 Tohm from every node
+to ground), without which two of its ranges found no operating point once the span
+blocks were in; over codes 0 to 255 it moved the line by at most 0.3 uV. A SPAN change
+while PD is low is not simulated. Each tap selector
 carries six 1 Gohm resistors on inner nodes of its two bus followers, which float while
 a follower is off. They give the DC sweeps an operating point, carry no current that a
 figure here can see, and are a simulation aid: the layout will hold no such resistor,

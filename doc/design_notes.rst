@@ -184,6 +184,16 @@ Fine INL sweep lost at slow with the array extracted (pairs configuration)
    operating point ran for over 10 minutes). The deck of that configuration runs KLU
    at pivot threshold 0.1, as low_codes does, and slow then takes about 2 minutes.
 
+Row fine_inl_drawn not measured after the 2x span (pairs configuration)
+   The channel gained blocks span and refbuf, but the harness of the pairs
+   configuration (benches/common/schematic_blocks.spice) still included only the older
+   blocks, so ngspice stopped at once with "unknown subckt" and all three corners gave
+   no value. The logs of the clean-clone CI run of da35122 and of the project's CI on
+   6185351 show it failing there. The harness now includes both blocks, and a test (tests/test_harness.py)
+   fails when a block that the core or the channel uses is missing from it. With the
+   fix, signoff sim of bench fine_inl at typical read 0.0257 LSB, and in the clean-clone
+   CI run of bf9addb the row read 0.0257, 0.0310 and 0.0276 LSB (typical, slow, fast).
+
 Phase margin 69.4 degrees at fast with the array extracted (bench loop)
    The drawn array's wiring took about one degree at every corner, and midscale at fast
    fell to 69.4 degrees, under the 70 degrees that we keep as our own margin above the
@@ -599,6 +609,95 @@ Bench crosstalk over its 30 minutes at slow with three runs at a time (hand runs
    were taken with a longer one. The bench itself starts all six at once, and its limit
    is now 60 minutes (30 for crosstalk_quick).
 
+
+2x span
+-------
+
+The span block closes each channel's loop in one of two ways. In unity mode a
+transmission gate ties OUT to the inverting gates (fbd). In 2x a foot switch puts two
+equal 100 kohm rppd resistors between OUT and VB, with fbd at their midpoint and
+0.7 pF across the upper one. That capacitor matches the pair gates and wiring on fbd
+(about 0.6 pF), so the feedback factor stays at one half well above the crossover. The
+refbuf block copies tap t0 onto VB with a two-stage amplifier (PMOS pair of 40/4 um, a
+self-cascode NMOS mirror, an NMOS common-source second stage, 7 uA in all), and sinks
+the divider current of up to 3 uA. One refbuf per channel keeps one channel's divider
+current away from the other channel's VB (review case R11). Half of classab's Miller
+capacitor is switched out in 2x, so the product of feedback factor and bandwidth, and
+the slew rate, stay close to unity mode.
+
+The capacitor across the upper resistor matters. With it left out, signoff sim of
+bench loop_2x at fast on a copy of the project gave 49.4 degrees at the worst code
+against 68.9 with it, below the row's 55.
+
+Every node of refbuf and of the switched Miller half is held by a switch while it is
+off. A node held only by an open switch makes the DC solutions of the large benches
+fragile, and an earlier cut with VB left floating in unity mode lost the operating
+point of bench transfer in all four ranges.
+
+Divider size against span INL (bench span_inl_2x, fast)
+   The divider's own nonlinearity is small. What grows with the output is the
+   amplifier's bow, since in 2x the same interpolation error is doubled and the output
+   stage swings to 0.75 V. Three recorded attempts with signoff sim at fast, on an
+   earlier cut of the same blocks, gave 0.59, 0.51 and 0.46 LSB with 30, 50 and
+   100 kohm a side, against the row's 0.5 LSB. We kept 100 kohm a side. That is above the
+   plan's 50 to 100 kohm in all, and its pole with the 0.6 pF on fbd is made up by the
+   capacitor across the upper resistor.
+
+Refbuf's bow and the span INL at fast (benches refbuf and span_inl_2x, fast)
+   With VB at 0.15 V the output device's gate x sits near 0.3 V, which leaves little
+   headroom for the first stage's mirror. As the divider current goes from 0 to 3 uA,
+   VB moves by a few hundred uV. That current follows OUT linearly, so the straight part
+   of the move is a gain error that the endpoint fit removes, and only its bow (VB at
+   midscale against the mean of its two ends, printed by bench refbuf) reaches the INL.
+   The first cut, with a 4/1 um output device, bowed by 89 uV at fast, where the mirror
+   leaves saturation as x falls, and span_inl_2x read 0.563 LSB at fast. At that corner
+   the amplifier's own bow gave -0.42 LSB of it (fbd against the ideal interpolation,
+   doubled) and VB the rest. A narrower output device raises x. With 2/1 um the bow fell
+   to 23 uV at fast and span_inl_2x to 0.473 LSB, with 2/2 um to -3.6 uV and 0.429 LSB.
+   The 2/2 um device cost refbuf's phase margin at fast (57.4 against 60.6 degrees) and
+   its noise (60.8 against 59.9 uV over 1 kHz to 1 MHz, above its 60 uV budget), so we
+   kept 2/1 um. These runs were signoff sim at fast on copies of the project.
+
+One injection reads the 2x margin high (bench loop_2x)
+   In 2x, fbd sits on the divider (50 kohm), whose impedance is not far below that of
+   the 0.6 pF of gates on fb over the band that sets the margin. So bench loop_2x uses
+   Middlebrook's two injections at the same point, a series voltage and a shunt current,
+   and combines them as T = (Tv Ti - 1) / (Tv + Ti + 2). Bench loop keeps one injection,
+   since in unity the transmission gate's 2 kohm is far below the gates' impedance.
+
+Unity operating points lost after the span blocks joined (benches transfer and crosstalk)
+   With span and refbuf in every channel, the transfer sweep at typical stopped at codes
+   504 and 785, and the crosstalk run with channel B moving found no operating point at
+   slow, in unity mode and in 2x. The logs show the rppd model's vmax warnings and a
+   singular matrix at an rppd's inner node or at classab's Miller node cz, whose only DC
+   path is its rppd resistor. This is the failure of the channel split (above) again.
+   Taking out either refbuf or the divider let the crosstalk operating point converge,
+   so no one block is at fault. An operating point from scratch at code 504 or 785
+   failed as well, so resuming the sweep there (which measure.transfer_parts now does
+   after a stop) did not help on its own. With rshunt (1 Tohm from every node to ground)
+   both ranges ran through, and over codes 0 to 255, where the sweep ran with and without
+   it, the line differed by at most 0.3 uV (0.001 LSB). The crosstalk operating point comes from a ramped
+   transient, which converged with a 20 ns first step where 10 ns failed,
+   and failed with rshunt. measure.crosstalk now runs a run whose operating point is lost
+   again with a first step of 20 ns, then 5 ns.
+
+
+Model bench out of time at slow (bench model, slow)
+   In the CI run of 5ff10f1 the model bench at slow had not finished after its
+   15 minutes, so inl_yield gave no figure, and the planted string_width fault could not
+   be judged. Its midscale operating point (a plain op) failed Newton, gmin and source
+   stepping with the span blocks in, and ngspice's own fallback transient was still
+   running when the bench was stopped. On an idle machine, signoff sim of the bench at
+   slow took 125 s with the first cut of refbuf, whose operating point Newton still
+   found. With a 6 us ramped transient after Newton, gmin and source stepping
+   (optran 1 1 1, as bench noise) the transient was still running after 5 minutes and
+   was stopped by hand. Skipping straight to it (optran 0 0 0, as bench loop) finished
+   it in about 6 minutes, after which the noise analysis started the same transient
+   again, and that run was stopped too. The deck now tries Newton first and then the
+   ramped transient (optran 1 0 0), and the bench has 40 minutes. In the CI run of
+   da35122 the noise analysis at slow also had to take the transient after the first
+   operating point had been found that way. In the CI run of 5ff10f1 bench noise at
+   slow took 12 minutes for the same operating point.
 
 Model
 -----

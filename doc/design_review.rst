@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and reported the
 faults below, each with its failing case. A second reading of the plan added R8,
 the first review of the built circuit added R9, and the review of the later items
-added R10 to R12 (R11 belongs to the 2x span mode, which is not built yet). Nothing
+added R10 to R12. Nothing
 in the first plan review was simulated, and R10's figures came partly from a probe
 deck of its review. The last column names the run that now covers each case.
 
@@ -117,13 +117,28 @@ deck of its review. The last column names the run that now covers each case.
        line by 4.50 LSB at typical; with the precharge the worst case gave 0.548, 0.480
        and 0.652 LSB at typical, slow and fast (signoff sim of bench crosstalk on
        commit 7355324), and with the planted fault 5.04 LSB at typical.
+   * - R11
+     - 2x mode, slow, B held at 16 while A steps 0 to 1023: with one shared VB, A's
+       divider current ramps by 6 to 12 uA during its slew, and B's line moves by
+       minus the VB error, 1.5 to 3 LSB with a 10 MHz, 8 uA follower.
+     - high
+     - One refbuf per channel, each driving only its own channel's divider, so B's VB
+       never carries A's divider current. Each refbuf's loop is shown stable into its
+       divider, and its noise is part of the 2x noise row.
+     - Rows crosstalk_2x (bench crosstalk in 2x, each channel moving in turn with the
+       other held at 16, 512 and 1008), refbuf_pm (bench refbuf) and noise_2x, and the
+       planted fault refbuf_cc. In the CI run of 5ff10f1 crosstalk_2x read 0.364,
+       0.331 and 0.412 LSB (typical, slow, fast), refbuf_pm 65.7, 71.5 and 60.6
+       degrees and noise_2x 119, 112 and 126 uV, and refbuf_cc fell to 23.1, 28.2
+       and 20.7 degrees.
    * - R12
      - CI with the later items: channel B in every bench roughly doubles each
        bench's devices, about 40 to 50 minutes on 8 cores against 30.
      - medium
      - Channel B only in the benches whose figure depends on it (top, active, pd,
        crosstalk, offset), each new bench's cost measured on one corner first.
-     - The CI run's wall time. The run of commit 5004f64 took 69 minutes on 8 cores.
-       That of 5f651ff was still running after 45 minutes when this was written,
-       so the 30-minute aim is not met; bench crosstalk alone is 18 runs of 2 to
-       20 minutes, and channel B doubled the whole-macro benches.
+     - The CI run's wall time, which misses the 30-minute aim (``signoff/pending``,
+       key ci_time). The run of commit 5004f64 took 69 minutes on 8 cores and that of
+       e229f5c 77.5 minutes. With the 2x benches the clean-clone run of bf9addb took
+       102 minutes (rows 81, planted faults 21). Bench crosstalk is 6 runs of up to 20 minutes in each
+       mode, and the whole-macro benches run with channel B and in both modes.

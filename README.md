@@ -3,7 +3,8 @@
 Cruvia is a 10-bit reference DAC hard macro in IHP SG13G2 for image-sensor readout
 chips. Its two channels drive two shared reference lines of column ADCs (each 1 kohm in
 series with 10 pF) between 0.15 V and 0.45 V, settle to 1 LSB (293 uV) within 2 us, and
-power down between frames with a defined wake-up time. Both channels take their taps
+power down between frames with a defined wake-up time. With SPAN high both lines span
+0.15 V to 0.75 V (1 LSB is 586 uV). Both channels take their taps
 from one resistor string. Every device is sg13_lv, the supply is 1.14 V to 1.32 V and
 the temperature range is -20 C to 85 C. There is no trim.
 
@@ -12,15 +13,18 @@ VREFP -500R-+                  channel A (cruvia_channel)
             |  rstring         tapsel: 33 taps -> bus A (even), bus B (odd), precharged
             |  32 x rppd  ---> finesel: 32 x (A|B) -> pairs: 32 PMOS unit pairs, one NMOS mirror
             |  33 taps    |    classab: Monticelli class AB --+-> OUT  -1k-+- line
-VREFN -500R-+             |                     ^ unity feedback |          10p
+VREFN -500R-+             |         ^ span: unity, or 2x      |          10p
+                          |         | through 100k/100k to VB |
+                          |    refbuf: VB = copy of tap t0 (2x only)
                           |    channel B (cruvia_channel), the same:
-                          +--> tapsel, finesel, pairs, classab ---+-> OUTB -1k-+- line B
-                                                                                 10p
+                          +--> tapsel, finesel, pairs, classab, span, refbuf -> OUTB -1k-+- line B
+                                                                                         10p
 CODE[9:0]  -> cruvia_decode -> channel A's tap and unit selects
 CODEB[9:0] -> cruvia_decode -> channel B's tap and unit selects
 CLK -------> cruvia_seq ----> bias_en, boost, out_en, READY (one for the macro)
 PD, ENB ---> pwrctl --------> switched logic rail VDDL, logic reset, PD clamps, channel B's
                               park signals, READY driver
+SPAN -------> span and refbuf of both channels, classab's Miller half
 bias: beta multiplier, start-up, wake boost, sinks for both channels
 ```
 
@@ -30,6 +34,13 @@ pairs of the amplifier takes bus A or bus B on its non-inverting gate, and the c
 output on its inverting gate. With negative feedback the unit currents cancel where
 OUT = V(tap s) + k/32 (V(tap s+1) - V(tap s)), k being the lower five code bits. ENB low
 parks channel B exactly as power-down does, and ENB changes only while PD is high.
+
+With SPAN high the inverting gates take the midpoint of two equal rppd resistors from
+OUT down to VB, which the channel's own buffer (refbuf) holds at tap t0. Then
+OUT = VB + 2 (Vint - VB) with Vint the interpolated voltage above, so code 0 stays at
+0.15 V and the step doubles. Half of the Miller capacitor is switched out in 2x, which
+keeps the loop's crossover near that of unity mode. SPAN, like ENB, changes only while
+PD is high.
 
 ## Results
 
@@ -72,30 +83,33 @@ same corner. The datasheet (`doc/datasheet.rst`) has the same table with its cur
 ### Two channels
 
 The table above is the one-channel macro's. With channel B and the precharged tap
-selector in, these figures come from `bash .ci/run` on a clean clone of commit 1d878aa
-(1 h 24 min on 8 cores, both configurations SIGNOFF PASS, every row met).
+selector in, these figures come from `bash .ci/run` on a clean clone of commit bf9addb,
+with the 2x span blocks in and SPAN low (1 h 42 min on 8 cores, both configurations
+SIGNOFF PASS, every row met). The rows that name the CI run of 1d878aa (1 h 24 min,
+before the 2x span) hold figures that the later run did not print; its power-down
+current, with SPAN high, is in the 2x table below.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Crosstalk, held line's worst peak, 6 cases (LSB) | 1 | 0.549 | 0.482 | 0.647 | CI run of 1d878aa |
-| Channel B settling, 0.15 to 0.45 V (us) | 2 | 0.639 | 0.832 | 0.481 | CI run of 1d878aa |
-| Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.67 | | | CI run of 1d878aa |
-| Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 1.15 | | | CI run of 1d878aa (0.934 in that of 5004f64, bare selector) |
-| Output noise, 1 kHz to 1 MHz (uV rms) | 150 (stretch) | 49.8 | 48.4 | 51.2 | CI run of 1d878aa |
-| Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | CI run of 1d878aa |
-| Fine-segment INL, highest segment, both configurations (LSB) | 0.5 | 0.0257 | 0.0310 | 0.0276 | CI run of 1d878aa |
-| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.111 | | | CI run of 1d878aa |
-| INL of codes 0 to 63 (LSB) | 0.5 | | 0.033 | 0.078 | CI run of 1d878aa |
-| Settling of the 0.15 to 0.45 V step, B on at 512 (us) | 2 | 0.632 | 0.826 | 0.479 | CI run of 1d878aa |
-| Wake-up to 1 LSB, B on (us) | 5 | 1.93 | 1.90 | 2.27 | CI run of 1d878aa |
-| INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB) | 0.5 | 0.170 | 0.143 | 0.345 | CI run of 1d878aa |
-| Output error when READY rises (LSB) | 1 | 0.0013 | 0.0010 | 0.0025 | CI run of 1d878aa |
-| Phase margin, worst of codes 0, 512, 1023 (deg) | 55 | 72.7 | 73.4 | 70.8 | CI run of 1d878aa |
+| Crosstalk, held line's worst peak, 6 cases (LSB) | 1 | 0.550 | 0.482 | 0.648 | CI run of bf9addb |
+| Channel B settling, 0.15 to 0.45 V (us) | 2 | 0.634 | 0.822 | 0.483 | CI run of bf9addb |
+| Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.64 |  |  | CI run of bf9addb |
+| Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 1.04 |  |  | CI run of bf9addb (0.934 in that of 5004f64, bare selector) |
+| Output noise, 1 kHz to 1 MHz (uV rms) | 150 (stretch) | 49.9 | 48.6 | 51.3 | CI run of bf9addb |
+| Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | CI run of bf9addb |
+| Fine-segment INL, highest segment, both configurations (LSB) | 0.5 | 0.0257 | 0.0310 | 0.0276 | CI run of bf9addb |
+| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.113 |  |  | CI run of bf9addb |
+| INL of codes 0 to 63 (LSB) | 0.5 |  | 0.033 | 0.079 | CI run of bf9addb |
+| Settling of the 0.15 to 0.45 V step, B on at 512 (us) | 2 | 0.629 | 0.815 | 0.481 | CI run of bf9addb |
+| Wake-up to 1 LSB, B on (us) | 5 | 1.93 | 1.91 | 2.26 | CI run of bf9addb |
+| INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB) | 0.5 | 0.171 | 0.143 | 0.346 | CI run of bf9addb |
+| Output error when READY rises (LSB) | 1 | 0.0012 | 0.0009 | 0.0023 | CI run of bf9addb |
+| Phase margin, worst of codes 0, 512, 1023 (deg) | 55 | 72.7 | 73.5 | 70.8 | CI run of bf9addb |
 | Active VDD current, both channels at 512 (uA) | 100 | 67.5 | 45.9 | 102.9 | CI run of 1d878aa (row at typical) |
 | Same, ENB low (uA) | | 35.5 | 24.3 | 54.7 | CI run of 1d878aa |
-| READY after a second release (us) | 5 | 3.94 | 3.93 | 3.93 | CI run of 1d878aa |
+| READY after a second release (us) | 5 | 3.93 | 3.93 | 3.93 | CI run of bf9addb |
 | Power-down VDD current, B's code pins toggling (uA) | 1 | | | 0.334 | CI run of 1d878aa |
-| Model against transistors, worst of 5 samples (LSB) | 0.1 | 0.0275 | 0.0310 | 0.0315 | CI run of 1d878aa |
+| Model against transistors, worst of 5 samples (LSB) | 0.1 | 0.0305 | 0.0366 | 0.0322 | CI run of bf9addb |
 
 The clean-clone CI run of e229f5c gave the same figure in every row as that of 1d878aa.
 The precharge raised the INL read after wake-up from 0.068, 0.053 and 0.114 LSB to the
@@ -104,17 +118,25 @@ precharge (the timer's discharge device deleted) moved the held line 5.07 LSB at
 typical in the CI run of 1d878aa (bench crosstalk_quick, channel A moving, three held
 codes). In that of e229f5c crosstalk_quick stops after its first step, B held at 16:
 the clean copy read 0.549 LSB and the patched one 2.98 LSB. Every other planted fault
-was caught in both runs.
+was caught in both runs. In the CI run of bf9addb every planted fault was caught again:
+precharge 3.00 LSB, miller_cap 48.8 degrees at fast (five of its nine margins under
+55), refbuf_cc 20.7 to 28.2 degrees, string_width a yield of 0.6 % and parity_xor 1024
+failures of the logic bench.
 
 CI time is over its budget of 30 minutes (`signoff/pending`, key ci_time). The CI run
 of e229f5c took 77.5 minutes: the rows 58 minutes, since the specification's order
 starts transfer and crosstalk late, and the planted faults 20 minutes after them, most
-of it the Miller fault's loop bench at three corners. `doc/design_notes.rst` has what
-was measured and changed.
+of it the Miller fault's loop bench at three corners. With the 2x span benches the
+clean-clone run of bf9addb took 1 h 42 min (rows 81 minutes, planted faults 21
+minutes), and the project's CI took 79 minutes on 6185351, where it failed on the pairs
+configuration (below). `doc/design_notes.rst` has what was measured and changed.
 
 Configuration pairs passes DRC (the kit's KLayout deck, zero errors), LVS and its
-row. Every planted fault was caught in that run: a Miller capacitor of 35.5 um square
-in place of 53.5 um fails the phase margin, every string segment at the kit's minimum
+row (CI run of bf9addb). With span and refbuf in the channel, its harness lacked both
+blocks, and row fine_inl_drawn printed nothing in the CI runs of da35122 and 6185351
+(their logs were read) until the harness included them (`doc/design_notes.rst`). Every planted fault
+was caught in the run of bf9addb: both Miller halves drawn 25.1 um square in place of
+37.8 um fail the phase margin, every string segment at the kit's minimum
 rppd width with the same squares drops the model's yield to 0.6 %, the segment-parity
 XOR left out of the decoder fails the logic testbench, and one unit's well tie left out
 of the layout script fails LVS.
@@ -123,6 +145,50 @@ The wake boost pulls the tail gate line past its settled level, so the tails are
 over-driven when out_en rises (the negative tail figures above). The line is back
 within 1 mV about 3 us after the release, before READY, and the wake-up and READY
 figures show the overshoot harmless at every corner (`doc/design_notes.rst`).
+
+### 2x span
+
+With SPAN high, these rows come from `bash .ci/run` on a clean clone of commit bf9addb,
+in which both configurations end with SIGNOFF PASS and every row is met (rows 81
+minutes, planted faults 21 minutes, 1 h 42 min in all). The clean-clone run of 5ff10f1
+had given the same figure in every 2x row, but its model bench at slow did not find its
+operating point in time (below). The unity rows of that run of bf9addb are in the table
+of two channels above; its power-down current, 0.385 uA at fast, is taken with SPAN high.
+
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| Fine-segment INL in 2x, highest segment (LSB) | 0.5 | 0.0222 | 0.0268 | 0.0238 | CI run of bf9addb |
+| INL in 2x over codes 32 k and 1023 (LSB) | 0.5 | 0.316 | 0.299 | 0.473 | CI run of bf9addb |
+| Settling of the 0.15 to 0.75 V step to 1 LSB of 586 uV (us) | 2 | 0.86 | 1.11 | 0.644 | CI run of bf9addb |
+| Wake-up in 2x to 1 LSB (us) | 5 | 2.67 | 2.8 | 2.55 | CI run of bf9addb |
+| Phase margin in 2x, worst of codes 0, 512, 1023, two injections (deg) | at least 55 | 72.7 | 74.5 | 68.7 | CI run of bf9addb |
+| Phase margin of refbuf into its divider (deg) | at least 55 | 65.7 | 71.5 | 60.6 | CI run of bf9addb |
+| Output noise in 2x, 1 kHz to 1 MHz (uV rms) | 150 | 119.2 | 112.3 | 125.6 | CI run of bf9addb |
+| Active VDD current in 2x, both channels at 512 (uA) | 100 | 84.8 |  |  | CI run of bf9addb |
+| Crosstalk in 2x, held line's worst peak over six cases (LSB) | 1 | 0.364 | 0.331 | 0.412 | CI run of bf9addb |
+| Line at READY after a wake that changes to 2x (LSB) | 1 | 0.0133 | 0.0168 | 0.00646 | CI run of bf9addb |
+| READY after that wake (us) | 5 | 3.93 | 3.93 | 3.93 | CI run of bf9addb |
+| Power-down VDD current, SPAN and ENB high (uA) | 1 |  |  | 0.385 | CI run of bf9addb |
+
+The 2x noise is about twice the unity figure with the divider's thermal noise on top
+(about 57 uV at the line by hand). The dividers and the reference buffers add 17 uA to
+the active current (84.8 against 67.5 uA). In 2x, code 0 reads 158.3, 156.8 and
+162.4 mV and the LSB 567, 568 and 565 uV (typical, slow, fast). The gain error of about
+-3 % comes in before the divider: at fast the amplifier's inverting input moved from
+158.5 to 447.9 mV over the codes (signoff sim of span_inl_2x at fast on a copy with its
+nodes saved, with the first cut of refbuf), and the divider doubles that about VB,
+which sat at 153.9 to 154.4 mV. The endpoint fit of the span INL row takes gain and
+offset out.
+The planted fault refbuf_cc (refbuf's Miller capacitor at a quarter of its area) fails
+refbuf_pm at every corner.
+
+With the span blocks in, Newton, gmin and source stepping no longer find the model
+bench's midscale operating point at slow, and ngspice's own fallback transient did not
+finish. Commit da35122 takes it from a 6 us transient with the supplies ramped, as
+bench loop does, and gives the bench 40 minutes. signoff sim of bench model at slow on
+that commit is in `doc/design_notes.rst`. In the clean-clone CI runs of da35122 and
+bf9addb the bench at slow gave a yield of 100 %; in that of bf9addb it took about 12
+minutes.
 
 ## Getting started
 
@@ -250,7 +316,11 @@ that the SPICE benches simulate.
 `make crossings` runs each block's shortest bench once at the crossings that the
 specification's supply and temperature ranges allow (slow process cold at 1.32 V,
 fast process hot at 1.14 V, and transistors against passives in both directions) and
-writes `doc/crossings.rst`. It is not part of CI.
+writes `doc/crossings.rst`. It is not part of CI. Its run of 788911b (67 minutes, 32
+runs, three at a time) includes blocks span (bench loop_2x) and refbuf (bench refbuf),
+and every figure that a row bounds was met at every crossing. The lowest 2x margins were
+66.9 degrees for the 2x loop (ss_passives_bcs) and 60.8 degrees for refbuf
+(fast_hot_low).
 
 ## Layout of the repository
 
