@@ -252,7 +252,7 @@ capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs).
      - schematic
 
 With channel B and the precharged tap selector in, these figures changed or are new.
-These come from ``bash .ci/run`` on a clean clone of commit bf9addb (SPAN low), in which
+These come from ``bash .ci/run`` on a clean clone of commit 2d0ee61 (SPAN low), in which
 both configurations end with SIGNOFF PASS, except the rows that name the run of 1d878aa:
 the current with ENB low was not printed later, and the later power-down figure is taken
 with SPAN high (2x table). ``README.md`` has the whole list.
@@ -271,43 +271,43 @@ with SPAN high (2x table). ``README.md`` has the whole list.
      - 0.550
      - 0.482
      - 0.648
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Channel B settling, 0.15 to 0.45 V (us)
      - 2
      - 0.634
      - 0.822
      - 0.483
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV)
      - 2.1
      - 1.64
      -
      -
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Midscale offset sigma, 30 samples, 1.14 V (mV)
      - 1.5 (stretch)
      - 1.04
      -
      -
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB)
      - 0.5
      - 0.171
      - 0.143
      - 0.346
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Settling of the 0.15 to 0.45 V step, B on (us)
      - 2
      - 0.629
      - 0.815
      - 0.481
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Active VDD current, both channels at 512 (uA)
      - 100
      - 67.5
      -
      -
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Same, ENB low (uA)
      -
      - 35.5
@@ -330,8 +330,7 @@ offset at fast (4.0 mV with no mismatch against 1.0 mV before). No row judges it
 the difference between the channels cancels it.
 
 In 2x span (SPAN high) these figures come from ``bash .ci/run`` on a clean clone of
-commit bf9addb, in which both configurations end with SIGNOFF PASS. The earlier run of
-5ff10f1 gave the same 2x figures, and its tables drew the 2x curves below. The step is
+commit 2d0ee61, in which both configurations end with SIGNOFF PASS. Its tables drew the 2x curves below. The step is
 judged to 1 LSB of 586 uV.
 
 .. list-table::
@@ -348,76 +347,76 @@ judged to 1 LSB of 586 uV.
      - 0.0222
      - 0.0268
      - 0.0238
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - INL in 2x over codes 32 k and 1023 (LSB)
      - 0.5
      - 0.316
      - 0.299
      - 0.473
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Settling of the 0.15 to 0.75 V step to 1 LSB of 586 uV (us)
      - 2
      - 0.86
      - 1.11
      - 0.644
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Wake-up in 2x to 1 LSB (us)
      - 5
      - 2.67
      - 2.8
      - 2.55
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Phase margin in 2x, worst of codes 0, 512, 1023, two injections (deg)
      - at least 55
      - 72.7
      - 74.5
      - 68.7
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Phase margin of refbuf into its divider (deg)
      - at least 55
      - 65.7
      - 71.5
      - 60.6
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Output noise in 2x, 1 kHz to 1 MHz (uV rms)
      - 150
      - 119.2
      - 112.3
      - 125.6
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Active VDD current in 2x, both channels at 512 (uA)
      - 100
      - 84.8
      - 
      - 
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Crosstalk in 2x, held line's worst peak over six cases (LSB)
      - 1
      - 0.364
      - 0.331
      - 0.412
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Line at READY after a wake that changes to 2x (LSB)
      - 1
      - 0.0133
      - 0.0168
      - 0.00646
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - READY after that wake (us)
      - 5
      - 3.93
      - 3.93
      - 3.93
-     - CI run of bf9addb
+     - CI run of 2d0ee61
    * - Power-down VDD current, SPAN and ENB high (uA)
      - 1
      - 
      - 
      - 0.385
-     - CI run of bf9addb
+     - CI run of 2d0ee61
 
-In 2x, code 0 reads 158.3, 156.8 and 162.4 mV and the LSB is 567, 568 and 565 uV at
-typical, slow and fast: the offset and gain errors of unity mode, doubled about VB.
+In the CI run of 2d0ee61, code 0 in 2x reads 158.3, 156.8 and 162.4 mV and the LSB is
+567, 568 and 565 uV at typical, slow and fast: the offset and gain errors of unity mode, doubled about VB.
 No row judges them, and the endpoint fit of the span INL takes them out. The reference
 buffer of each channel draws 7 uA and its divider up to 3 uA. When the output stage is
 enabled during a wake-up in 2x, the line jumps to about 0.35 V for some tens of ns before
@@ -432,8 +431,7 @@ Curves
 ------
 
 Every plot was made by ``make plots`` (``scripts/plots.py``) from the tables of a CI
-run, and names that run: the yield histogram comes from the run of f777959, the others
-from that of 5ff10f1.
+run, and names that run: all of them come from the run of 2d0ee61.
 
 .. image:: plots/transfer_inl_dnl.png
    :alt: INL and DNL of all 1024 codes at typical

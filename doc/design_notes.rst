@@ -188,11 +188,12 @@ Row fine_inl_drawn not measured after the 2x span (pairs configuration)
    The channel gained blocks span and refbuf, but the harness of the pairs
    configuration (benches/common/schematic_blocks.spice) still included only the older
    blocks, so ngspice stopped at once with "unknown subckt" and all three corners gave
-   no value. The logs of the clean-clone CI run of da35122 and of the project's CI on
-   6185351 show it failing there. The harness now includes both blocks, and a test (tests/test_harness.py)
+   no value. The logs of a clean-clone CI run of an earlier cut of the 2x span and of
+   the project's CI on the cut handed in after it show it failing there (neither commit
+   is in this history). The harness now includes both blocks, and a test (tests/test_harness.py)
    fails when a block that the core or the channel uses is missing from it. With the
    fix, signoff sim of bench fine_inl at typical read 0.0257 LSB, and in the clean-clone
-   CI run of bf9addb the row read 0.0257, 0.0310 and 0.0276 LSB (typical, slow, fast).
+   CI run of 2d0ee61 the row read 0.0257, 0.0310 and 0.0276 LSB (typical, slow, fast).
 
 Phase margin 69.4 degrees at fast with the array extracted (bench loop)
    The drawn array's wiring took about one degree at every corner, and midscale at fast
@@ -683,7 +684,8 @@ Unity operating points lost after the span blocks joined (benches transfer and c
 
 
 Model bench out of time at slow (bench model, slow)
-   In the CI run of 5ff10f1 the model bench at slow had not finished after its
+   In a clean-clone CI run of an earlier cut of the 2x span (its commit is not in this
+   history) the model bench at slow had not finished after its
    15 minutes, so inl_yield gave no figure, and the planted string_width fault could not
    be judged. Its midscale operating point (a plain op) failed Newton, gmin and source
    stepping with the span blocks in, and ngspice's own fallback transient was still
@@ -694,10 +696,10 @@ Model bench out of time at slow (bench model, slow)
    was stopped by hand. Skipping straight to it (optran 0 0 0, as bench loop) finished
    it in about 6 minutes, after which the noise analysis started the same transient
    again, and that run was stopped too. The deck now tries Newton first and then the
-   ramped transient (optran 1 0 0), and the bench has 40 minutes. In the CI run of
-   da35122 the noise analysis at slow also had to take the transient after the first
-   operating point had been found that way. In the CI run of 5ff10f1 bench noise at
-   slow took 12 minutes for the same operating point.
+   ramped transient (optran 1 0 0), and the bench has 40 minutes. In a later clean-clone
+   run of that kind the noise analysis at slow also had to take the transient after the
+   first operating point had been found that way. In the first of those runs bench
+   noise at slow took 12 minutes for the same operating point.
 
 Model
 -----

@@ -127,7 +127,7 @@ deck of its review. The last column names the run that now covers each case.
        divider, and its noise is part of the 2x noise row.
      - Rows crosstalk_2x (bench crosstalk in 2x, each channel moving in turn with the
        other held at 16, 512 and 1008), refbuf_pm (bench refbuf) and noise_2x, and the
-       planted fault refbuf_cc. In the CI run of 5ff10f1 crosstalk_2x read 0.364,
+       planted fault refbuf_cc. In the CI run of 2d0ee61 crosstalk_2x read 0.364,
        0.331 and 0.412 LSB (typical, slow, fast), refbuf_pm 65.7, 71.5 and 60.6
        degrees and noise_2x 119, 112 and 126 uV, and refbuf_cc fell to 23.1, 28.2
        and 20.7 degrees.
@@ -139,6 +139,6 @@ deck of its review. The last column names the run that now covers each case.
        crosstalk, offset), each new bench's cost measured on one corner first.
      - The CI run's wall time, which misses the 30-minute aim (``signoff/pending``,
        key ci_time). The run of commit 5004f64 took 69 minutes on 8 cores and that of
-       e229f5c 77.5 minutes. With the 2x benches the clean-clone run of bf9addb took
-       102 minutes (rows 81, planted faults 21). Bench crosstalk is 6 runs of up to 20 minutes in each
+       e229f5c 77.5 minutes. With the 2x benches the clean-clone run of 2d0ee61 took
+       88 minutes (rows 73, planted faults 14). Bench crosstalk is 6 runs of up to 20 minutes in each
        mode, and the whole-macro benches run with channel B and in both modes.

@@ -83,33 +83,33 @@ same corner. The datasheet (`doc/datasheet.rst`) has the same table with its cur
 ### Two channels
 
 The table above is the one-channel macro's. With channel B and the precharged tap
-selector in, these figures come from `bash .ci/run` on a clean clone of commit bf9addb,
-with the 2x span blocks in and SPAN low (1 h 42 min on 8 cores, both configurations
+selector in, these figures come from `bash .ci/run` on a clean clone of commit 2d0ee61,
+with the 2x span blocks in and SPAN low (1 h 28 min on 8 cores, both configurations
 SIGNOFF PASS, every row met). The rows that name the CI run of 1d878aa (1 h 24 min,
 before the 2x span) hold figures that the later run did not print; its power-down
 current, with SPAN high, is in the 2x table below.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Crosstalk, held line's worst peak, 6 cases (LSB) | 1 | 0.550 | 0.482 | 0.648 | CI run of bf9addb |
-| Channel B settling, 0.15 to 0.45 V (us) | 2 | 0.634 | 0.822 | 0.483 | CI run of bf9addb |
-| Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.64 |  |  | CI run of bf9addb |
-| Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 1.04 |  |  | CI run of bf9addb (0.934 in that of 5004f64, bare selector) |
-| Output noise, 1 kHz to 1 MHz (uV rms) | 150 (stretch) | 49.9 | 48.6 | 51.3 | CI run of bf9addb |
-| Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | CI run of bf9addb |
-| Fine-segment INL, highest segment, both configurations (LSB) | 0.5 | 0.0257 | 0.0310 | 0.0276 | CI run of bf9addb |
-| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.113 |  |  | CI run of bf9addb |
-| INL of codes 0 to 63 (LSB) | 0.5 |  | 0.033 | 0.079 | CI run of bf9addb |
-| Settling of the 0.15 to 0.45 V step, B on at 512 (us) | 2 | 0.629 | 0.815 | 0.481 | CI run of bf9addb |
-| Wake-up to 1 LSB, B on (us) | 5 | 1.93 | 1.91 | 2.26 | CI run of bf9addb |
-| INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB) | 0.5 | 0.171 | 0.143 | 0.346 | CI run of bf9addb |
-| Output error when READY rises (LSB) | 1 | 0.0012 | 0.0009 | 0.0023 | CI run of bf9addb |
-| Phase margin, worst of codes 0, 512, 1023 (deg) | 55 | 72.7 | 73.5 | 70.8 | CI run of bf9addb |
+| Crosstalk, held line's worst peak, 6 cases (LSB) | 1 | 0.550 | 0.482 | 0.648 | CI run of 2d0ee61 |
+| Channel B settling, 0.15 to 0.45 V (us) | 2 | 0.634 | 0.822 | 0.483 | CI run of 2d0ee61 |
+| Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.64 |  |  | CI run of 2d0ee61 |
+| Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 1.04 |  |  | CI run of 2d0ee61 (0.934 in that of 5004f64, bare selector) |
+| Output noise, 1 kHz to 1 MHz (uV rms) | 150 (stretch) | 49.9 | 48.6 | 51.3 | CI run of 2d0ee61 |
+| Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | CI run of 2d0ee61 |
+| Fine-segment INL, highest segment, both configurations (LSB) | 0.5 | 0.0257 | 0.0310 | 0.0276 | CI run of 2d0ee61 |
+| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.113 |  |  | CI run of 2d0ee61 |
+| INL of codes 0 to 63 (LSB) | 0.5 |  | 0.033 | 0.079 | CI run of 2d0ee61 |
+| Settling of the 0.15 to 0.45 V step, B on at 512 (us) | 2 | 0.629 | 0.815 | 0.481 | CI run of 2d0ee61 |
+| Wake-up to 1 LSB, B on (us) | 5 | 1.93 | 1.91 | 2.26 | CI run of 2d0ee61 |
+| INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB) | 0.5 | 0.171 | 0.143 | 0.346 | CI run of 2d0ee61 |
+| Output error when READY rises (LSB) | 1 | 0.0012 | 0.0009 | 0.0023 | CI run of 2d0ee61 |
+| Phase margin, worst of codes 0, 512, 1023 (deg) | 55 | 72.7 | 73.5 | 70.8 | CI run of 2d0ee61 |
 | Active VDD current, both channels at 512 (uA) | 100 | 67.5 | 45.9 | 102.9 | CI run of 1d878aa (row at typical) |
 | Same, ENB low (uA) | | 35.5 | 24.3 | 54.7 | CI run of 1d878aa |
-| READY after a second release (us) | 5 | 3.93 | 3.93 | 3.93 | CI run of bf9addb |
+| READY after a second release (us) | 5 | 3.93 | 3.93 | 3.93 | CI run of 2d0ee61 |
 | Power-down VDD current, B's code pins toggling (uA) | 1 | | | 0.334 | CI run of 1d878aa |
-| Model against transistors, worst of 5 samples (LSB) | 0.1 | 0.0305 | 0.0366 | 0.0322 | CI run of bf9addb |
+| Model against transistors, worst of 5 samples (LSB) | 0.1 | 0.0305 | 0.0366 | 0.0322 | CI run of 2d0ee61 |
 
 The clean-clone CI run of e229f5c gave the same figure in every row as that of 1d878aa.
 The precharge raised the INL read after wake-up from 0.068, 0.053 and 0.114 LSB to the
@@ -118,7 +118,7 @@ precharge (the timer's discharge device deleted) moved the held line 5.07 LSB at
 typical in the CI run of 1d878aa (bench crosstalk_quick, channel A moving, three held
 codes). In that of e229f5c crosstalk_quick stops after its first step, B held at 16:
 the clean copy read 0.549 LSB and the patched one 2.98 LSB. Every other planted fault
-was caught in both runs. In the CI run of bf9addb every planted fault was caught again:
+was caught in both runs. In the CI run of 2d0ee61 every planted fault was caught again:
 precharge 3.00 LSB, miller_cap 48.8 degrees at fast (five of its nine margins under
 55), refbuf_cc 20.7 to 28.2 degrees, string_width a yield of 0.6 % and parity_xor 1024
 failures of the logic bench.
@@ -127,15 +127,16 @@ CI time is over its budget of 30 minutes (`signoff/pending`, key ci_time). The C
 of e229f5c took 77.5 minutes: the rows 58 minutes, since the specification's order
 starts transfer and crosstalk late, and the planted faults 20 minutes after them, most
 of it the Miller fault's loop bench at three corners. With the 2x span benches the
-clean-clone run of bf9addb took 1 h 42 min (rows 81 minutes, planted faults 21
-minutes), and the project's CI took 79 minutes on 6185351, where it failed on the pairs
-configuration (below). `doc/design_notes.rst` has what was measured and changed.
+clean-clone run of 2d0ee61 took 1 h 28 min (rows 73 minutes, planted faults 14
+minutes); an earlier clean-clone run of this work, whose commit is not in this history,
+took 1 h 42 min (rows 81, planted faults 21). The project's CI took 79 minutes on an earlier hand-in of the 2x span (its
+commit is not in this history), where it failed on the pairs configuration (below). `doc/design_notes.rst` has what was measured and changed.
 
 Configuration pairs passes DRC (the kit's KLayout deck, zero errors), LVS and its
-row (CI run of bf9addb). With span and refbuf in the channel, its harness lacked both
-blocks, and row fine_inl_drawn printed nothing in the CI runs of da35122 and 6185351
-(their logs were read) until the harness included them (`doc/design_notes.rst`). Every planted fault
-was caught in the run of bf9addb: both Miller halves drawn 25.1 um square in place of
+row (CI run of 2d0ee61). With span and refbuf in the channel, its harness lacked both
+blocks, and row fine_inl_drawn printed nothing in two CI runs of earlier cuts of the 2x
+span, whose commits are not in this history (their logs were read), until the harness included them (`doc/design_notes.rst`). Every planted fault
+was caught in the run of 2d0ee61: both Miller halves drawn 25.1 um square in place of
 37.8 um fail the phase margin, every string segment at the kit's minimum
 rppd width with the same squares drops the model's yield to 0.6 %, the segment-parity
 XOR left out of the decoder fails the logic testbench, and one unit's well tie left out
@@ -148,32 +149,32 @@ figures show the overshoot harmless at every corner (`doc/design_notes.rst`).
 
 ### 2x span
 
-With SPAN high, these rows come from `bash .ci/run` on a clean clone of commit bf9addb,
-in which both configurations end with SIGNOFF PASS and every row is met (rows 81
-minutes, planted faults 21 minutes, 1 h 42 min in all). The clean-clone run of 5ff10f1
-had given the same figure in every 2x row, but its model bench at slow did not find its
-operating point in time (below). The unity rows of that run of bf9addb are in the table
+With SPAN high, these rows come from `bash .ci/run` on a clean clone of commit 2d0ee61,
+in which both configurations end with SIGNOFF PASS and every row is met (rows 73
+minutes, planted faults 14 minutes, 1 h 28 min in all). A clean-clone run of an earlier
+cut (not in this history) had given the same figure in every 2x row, but its model bench
+at slow did not find its operating point in time (below). The unity rows of that run of 2d0ee61 are in the table
 of two channels above; its power-down current, 0.385 uA at fast, is taken with SPAN high.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Fine-segment INL in 2x, highest segment (LSB) | 0.5 | 0.0222 | 0.0268 | 0.0238 | CI run of bf9addb |
-| INL in 2x over codes 32 k and 1023 (LSB) | 0.5 | 0.316 | 0.299 | 0.473 | CI run of bf9addb |
-| Settling of the 0.15 to 0.75 V step to 1 LSB of 586 uV (us) | 2 | 0.86 | 1.11 | 0.644 | CI run of bf9addb |
-| Wake-up in 2x to 1 LSB (us) | 5 | 2.67 | 2.8 | 2.55 | CI run of bf9addb |
-| Phase margin in 2x, worst of codes 0, 512, 1023, two injections (deg) | at least 55 | 72.7 | 74.5 | 68.7 | CI run of bf9addb |
-| Phase margin of refbuf into its divider (deg) | at least 55 | 65.7 | 71.5 | 60.6 | CI run of bf9addb |
-| Output noise in 2x, 1 kHz to 1 MHz (uV rms) | 150 | 119.2 | 112.3 | 125.6 | CI run of bf9addb |
-| Active VDD current in 2x, both channels at 512 (uA) | 100 | 84.8 |  |  | CI run of bf9addb |
-| Crosstalk in 2x, held line's worst peak over six cases (LSB) | 1 | 0.364 | 0.331 | 0.412 | CI run of bf9addb |
-| Line at READY after a wake that changes to 2x (LSB) | 1 | 0.0133 | 0.0168 | 0.00646 | CI run of bf9addb |
-| READY after that wake (us) | 5 | 3.93 | 3.93 | 3.93 | CI run of bf9addb |
-| Power-down VDD current, SPAN and ENB high (uA) | 1 |  |  | 0.385 | CI run of bf9addb |
+| Fine-segment INL in 2x, highest segment (LSB) | 0.5 | 0.0222 | 0.0268 | 0.0238 | CI run of 2d0ee61 |
+| INL in 2x over codes 32 k and 1023 (LSB) | 0.5 | 0.316 | 0.299 | 0.473 | CI run of 2d0ee61 |
+| Settling of the 0.15 to 0.75 V step to 1 LSB of 586 uV (us) | 2 | 0.86 | 1.11 | 0.644 | CI run of 2d0ee61 |
+| Wake-up in 2x to 1 LSB (us) | 5 | 2.67 | 2.8 | 2.55 | CI run of 2d0ee61 |
+| Phase margin in 2x, worst of codes 0, 512, 1023, two injections (deg) | at least 55 | 72.7 | 74.5 | 68.7 | CI run of 2d0ee61 |
+| Phase margin of refbuf into its divider (deg) | at least 55 | 65.7 | 71.5 | 60.6 | CI run of 2d0ee61 |
+| Output noise in 2x, 1 kHz to 1 MHz (uV rms) | 150 | 119.2 | 112.3 | 125.6 | CI run of 2d0ee61 |
+| Active VDD current in 2x, both channels at 512 (uA) | 100 | 84.8 |  |  | CI run of 2d0ee61 |
+| Crosstalk in 2x, held line's worst peak over six cases (LSB) | 1 | 0.364 | 0.331 | 0.412 | CI run of 2d0ee61 |
+| Line at READY after a wake that changes to 2x (LSB) | 1 | 0.0133 | 0.0168 | 0.00646 | CI run of 2d0ee61 |
+| READY after that wake (us) | 5 | 3.93 | 3.93 | 3.93 | CI run of 2d0ee61 |
+| Power-down VDD current, SPAN and ENB high (uA) | 1 |  |  | 0.385 | CI run of 2d0ee61 |
 
 The 2x noise is about twice the unity figure with the divider's thermal noise on top
 (about 57 uV at the line by hand). The dividers and the reference buffers add 17 uA to
 the active current (84.8 against 67.5 uA). In 2x, code 0 reads 158.3, 156.8 and
-162.4 mV and the LSB 567, 568 and 565 uV (typical, slow, fast). The gain error of about
+162.4 mV and the LSB 567, 568 and 565 uV (typical, slow, fast; CI run of 2d0ee61). The gain error of about
 -3 % comes in before the divider: at fast the amplifier's inverting input moved from
 158.5 to 447.9 mV over the codes (signoff sim of span_inl_2x at fast on a copy with its
 nodes saved, with the first cut of refbuf), and the divider doubles that about VB,
@@ -184,11 +185,10 @@ refbuf_pm at every corner.
 
 With the span blocks in, Newton, gmin and source stepping no longer find the model
 bench's midscale operating point at slow, and ngspice's own fallback transient did not
-finish. Commit da35122 takes it from a 6 us transient with the supplies ramped, as
-bench loop does, and gives the bench 40 minutes. signoff sim of bench model at slow on
-that commit is in `doc/design_notes.rst`. In the clean-clone CI runs of da35122 and
-bf9addb the bench at slow gave a yield of 100 %; in that of bf9addb it took about 12
-minutes.
+finish. The bench now takes it from a 6 us transient with the supplies ramped, as
+bench loop does, and has 40 minutes. signoff sim of bench model at slow with that change
+is in `doc/design_notes.rst`. In the clean-clone CI run of 2d0ee61 the bench at slow gave
+a yield of 100 % and took about 12 minutes.
 
 ## Getting started
 
