@@ -114,8 +114,10 @@ Channel B parked (ENB low)
 
 Changing SPAN
    SPAN may change only while PD is high. SPAN enters only a NAND gate with PDB, so a
-   floating SPAN can draw no current in power-down. That is by construction, since bench pd
-   holds SPAN high and no bench leaves it floating.
+   floating SPAN can draw no current in power-down: the gate's pull-down stack is open
+   while PDB is low. Bench pd holds SPAN high (0.385 uA at fast in the CI run of
+   2d0ee61). signoff sim of bench pd at fast on a copy with SPAN held at half the supply,
+   where a CMOS input draws most, read 0.384 uA. No bench leaves SPAN truly floating.
    If SPAN moves while PD is low, the feedback path, the Miller half and the reference
    buffer change at once, and READY stays high. The buffer needs about 0.7 us to start
    (bench refbuf), and the line then slews to its new level and settles. This case is

@@ -630,6 +630,11 @@ The capacitor across the upper resistor matters. With it left out, signoff sim o
 bench loop_2x at fast on a copy of the project gave 49.4 degrees at the worst code
 against 68.9 with it, below the row's 55.
 
+SPAN enters only a NAND gate with PDB, whose pull-down stack is open in power-down, so a
+floating SPAN draws nothing there. Bench pd holds SPAN high. signoff sim of bench pd at
+fast on a copy of the project with SPAN held at half the supply, where a CMOS input
+draws most, read 0.384 uA, against 0.385 uA with SPAN high in the CI run of 2d0ee61.
+
 Every node of refbuf and of the switched Miller half is held by a switch while it is
 off. A node held only by an open switch makes the DC solutions of the large benches
 fragile, and an earlier cut with VB left floating in unity mode lost the operating

@@ -316,7 +316,7 @@ that the SPICE benches simulate.
 `make crossings` runs each block's shortest bench once at the crossings that the
 specification's supply and temperature ranges allow (slow process cold at 1.32 V,
 fast process hot at 1.14 V, and transistors against passives in both directions) and
-writes `doc/crossings.rst`. It is not part of CI. Its run of 788911b (67 minutes, 32
+writes `doc/crossings.rst`. It is not part of CI. Its run of 18c4413 (62 minutes, 32
 runs, three at a time) includes blocks span (bench loop_2x) and refbuf (bench refbuf),
 and every figure that a row bounds was met at every crossing. The lowest 2x margins were
 66.9 degrees for the 2x loop (ss_passives_bcs) and 60.8 degrees for refbuf
