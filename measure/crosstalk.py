@@ -24,7 +24,7 @@ CASES = [(moving, held) for moving in MOVING for held in HELD_CODES]
 RUN_LINE = re.compile(r"(?m)^\.param a_moves=[01][ \t]*$")
 TRAN_LINE = re.compile(r"(?m)^\.tran 2n 15\.2u 0 10n[ \t]*$")
 END_LINE = re.compile(r"(?im)^\.end[ \t]*$")
-SPANS = (1, 2)
+SPANS = linearity.SPANS
 # end of the run after the first one, two or three steps: the held code changes at 4.2 and
 # 9.7 us, and the deck's run ends at 15.2 us
 STEPS_END_US = (4.2, 9.7, 15.2)

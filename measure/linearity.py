@@ -6,6 +6,8 @@ import sys
 from . import print_figures, wrdata
 
 NOMINAL_LSB = 0.3 / 1024
+# output spans: unity, and 2x with an LSB of twice NOMINAL_LSB
+SPANS = (1, 2)
 
 
 class LinearityError(Exception):

@@ -77,7 +77,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.top", description=__doc__)
     parser.add_argument("table", help="wrdata file with time, vload, vpd, vready, vcode0 to vcode9, vtail and vouten")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--span", type=int, choices=(1, 2), default=1,
+    parser.add_argument("--span", type=int, choices=linearity.SPANS, default=1,
                         help="output span, 2 for the 0.15 to 0.75 V range with its LSB of 586 uV (default 1)")
     args = parser.parse_args(argv)
     try:
