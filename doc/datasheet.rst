@@ -268,7 +268,8 @@ with SPAN high (2x table). ``README.md`` has the whole list.
      - Slow
      - Fast
      - Run
-   * - Crosstalk, held line's worst peak over six cases (LSB)
+   * - Crosstalk, held line's worst peak, other channel stepping 0 to 1023 and back,
+       held at 16, 512 or 1008 (LSB)
      - 1
      - 0.550
      - 0.482
@@ -322,6 +323,10 @@ with SPAN high (2x table). ``README.md`` has the whole list.
      -
      - 0.334
      - CI run of 1d878aa
+
+A step onto a segment that shares a mid-string tap with the held channel (for example
+0 to 511 with the held channel at 512, in either span) moves the held line by more than
+1 LSB, which fails this limit.
 
 Limits without a qualifier are maxima. The one-channel table's offset sigma (1.61 mV)
 missed its stretch limit; with the mirror load enlarged to 36 um^2 a device and drawn
@@ -392,7 +397,8 @@ judged to 1 LSB of 586 uV.
      - 
      - 
      - CI run of 2d0ee61
-   * - Crosstalk in 2x, held line's worst peak over six cases (LSB)
+   * - Crosstalk in 2x, held line's worst peak, other channel stepping 0 to 1023 and
+       back, held at 16, 512 or 1008 (LSB)
      - 1
      - 0.364
      - 0.331

@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and reported the
 faults below, each with its failing case. A second reading of the plan added R8,
 the first review of the built circuit added R9, and the review of the later items
-added R10 to R12. Nothing
+added R10 to R12. R13 was found later in the built two-channel macro. Nothing
 in the first plan review was simulated, and R10's figures came partly from a probe
 deck of its review. The last column names the run that now covers each case.
 
@@ -142,3 +142,9 @@ deck of its review. The last column names the run that now covers each case.
        e229f5c 77.5 minutes. With the 2x benches the clean-clone run of 2d0ee61 took
        88 minutes (rows 73, planted faults 14). Bench crosstalk is 6 runs of up to 20 minutes in each
        mode, and the whole-macro benches run with channel B and in both modes.
+   * - R13
+     - A steps 0 to 511 with B held at 512, sharing tap 16: B's line moves over
+       1 LSB, in either span.
+     - medium
+     - None yet. The crosstalk rows name their cases.
+     - No bench runs it (``signoff/pending``, key crosstalk_shared_tap).

@@ -91,7 +91,7 @@ current, with SPAN high, is in the 2x table below.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Crosstalk, held line's worst peak, 6 cases (LSB) | 1 | 0.550 | 0.482 | 0.648 | CI run of 2d0ee61 |
+| Crosstalk, held line's worst peak, other channel stepping 0 to 1023 and back, held at 16, 512 or 1008 (LSB) | 1 | 0.550 | 0.482 | 0.648 | CI run of 2d0ee61 |
 | Channel B settling, 0.15 to 0.45 V (us) | 2 | 0.634 | 0.822 | 0.483 | CI run of 2d0ee61 |
 | Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.64 |  |  | CI run of 2d0ee61 |
 | Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 1.04 |  |  | CI run of 2d0ee61 (0.934 in that of 5004f64, bare selector) |
@@ -110,6 +110,10 @@ current, with SPAN high, is in the 2x table below.
 | READY after a second release (us) | 5 | 3.93 | 3.93 | 3.93 | CI run of 2d0ee61 |
 | Power-down VDD current, B's code pins toggling (uA) | 1 | | | 0.334 | CI run of 1d878aa |
 | Model against transistors, worst of 5 samples (LSB) | 0.1 | 0.0305 | 0.0366 | 0.0322 | CI run of 2d0ee61 |
+
+A step onto a segment that shares a mid-string tap with the held channel (for example
+0 to 511 with the held channel at 512, in either span) moves the held line by more than
+1 LSB, which fails this limit.
 
 The clean-clone CI run of e229f5c gave the same figure in every row as that of 1d878aa.
 The precharge raised the INL read after wake-up from 0.068, 0.053 and 0.114 LSB to the
@@ -166,7 +170,7 @@ of two channels above; its power-down current, 0.385 uA at fast, is taken with S
 | Phase margin of refbuf into its divider (deg) | at least 55 | 65.7 | 71.5 | 60.6 | CI run of 2d0ee61 |
 | Output noise in 2x, 1 kHz to 1 MHz (uV rms) | 150 | 119.2 | 112.3 | 125.6 | CI run of 2d0ee61 |
 | Active VDD current in 2x, both channels at 512 (uA) | 100 | 84.8 |  |  | CI run of 2d0ee61 |
-| Crosstalk in 2x, held line's worst peak over six cases (LSB) | 1 | 0.364 | 0.331 | 0.412 | CI run of 2d0ee61 |
+| Crosstalk in 2x, held line's worst peak, other channel stepping 0 to 1023 and back, held at 16, 512 or 1008 (LSB) | 1 | 0.364 | 0.331 | 0.412 | CI run of 2d0ee61 |
 | Line at READY after a wake that changes to 2x (LSB) | 1 | 0.0133 | 0.0168 | 0.00646 | CI run of 2d0ee61 |
 | READY after that wake (us) | 5 | 3.93 | 3.93 | 3.93 | CI run of 2d0ee61 |
 | Power-down VDD current, SPAN and ENB high (uA) | 1 |  |  | 0.385 | CI run of 2d0ee61 |
