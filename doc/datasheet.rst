@@ -489,11 +489,7 @@ Only the unit-pair array is drawn; the other blocks, span and refbuf among them,
 simulated as their schematics. Bench transfer runs with rshunt (1 Tohm from every node
 to ground), without which two of its ranges found no operating point once the span
 blocks were in; over codes 0 to 255 it moved the line by at most 0.3 uV. A SPAN change
-while PD is low is not simulated. Each tap selector
-carries six 1 Gohm resistors on inner nodes of its two bus followers, which float while
-a follower is off. They give the DC sweeps an operating point, carry no current that a
-figure here can see, and are a simulation aid: the layout will hold no such resistor,
-and the drawn selector needs its own answer (a keeper or a clamp) for those nodes. The NMOS mirror's mismatch is not in the model, which is a likely cause of
-the remaining 0.02 to 0.03 LSB between the model and the transistors. No static timing
-check covers the clock gate of the sequencer (gclk = CLK | READY), which is safe
-because READY changes only while CLK is high.
+while PD is low is not simulated. The NMOS mirror's mismatch is not in the model, which
+is a likely cause of the remaining 0.02 to 0.03 LSB between the model and the
+transistors. No static timing check covers the clock gate of the sequencer (gclk = CLK |
+READY), which is safe because READY changes only while CLK is high.

@@ -492,11 +492,16 @@ because the unit gates keep pushing charge onto the bus while the channel's outp
 Closing the main switch earlier would hand that current to the string.
 
 Between code changes the tail and the pull-up are off and the sink is stacked off by its
-foot device, so the follower draws only leakage. A fine-code change within a segment moves
-no bus and never starts the timer. A select that rises during a window starts it again. At
-a DC operating point the timer sits charged and every selected main switch is closed, as
-bench transfer needs. The sizes and the reason for each are in scripts/tapsel.py, which
-writes spice/tapsel.spice.
+foot device, so the follower draws only leakage. Keepers of 0.15/1, switched by the
+follower's own signals, hold its inner nodes while it is off. The tail node goes to the
+bus, so the next turn-on lifts it only by the pair's gate-source voltage. The sink goes
+to the supply once the foot is off, and to ground in power-down, where the bus is
+clamped. The Miller capacitor is shorted to the bus once the zero switch has opened and
+the first stage is clamped, so the switch-off moves only the zero node's own charge. A
+fine-code change within a segment moves no bus and never starts the timer. A select that
+rises during a window starts it again. At a DC operating point the timer sits charged
+and every selected main switch is closed, as bench transfer needs. The sizes and the
+reason for each are in scripts/tapsel.py, which writes spice/tapsel.spice.
 
 The timing was probed by hand on the crosstalk bench's case with A moving and B held at
 1008 (bus A, full-scale step up and down), at typical and slow:
@@ -584,12 +589,10 @@ moved -5.04 LSB (B at 1008), -2.91 LSB (512) and +2.97 LSB (16).
 Operating point lost at code 115 with the followers (bench transfer, typical)
    With the precharge in, the range of codes 0 to 340 stopped at code 115 with no
    operating point. While a follower is off, its tail node (common), the node between its
-   sink and the sink's foot device, and the zero resistor's node float on off devices and
-   a capacitor, the failure of channel B's sink lines in the static harness again. A 1
-   Gohm resistor from each to a nearby rail let every range of the sweep run to its end.
-   They carry no current a figure can see (the nodes sit at their rails, and 1 Gohm on
-   0.29 pF is 0.3 ms against microseconds of any window). They are a simulation aid and
-   stay out of any layout, which needs a keeper or clamp on those nodes instead.
+   sink and the sink's foot device, and the zero resistor's node sat between off devices
+   and a capacitor, the failure of channel B's sink lines in the static harness again.
+   Each is now held by a 0.15/1 keeper that conducts while the follower is off (tail
+   node and zero node to the bus, sink to the supply, or to ground in power-down).
 
 No slow figure from the first hand runs (crosstalk case decks, slow)
    The slow runs of v2 and v3a stopped on a quoting error in the hand-run script, and

@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and reported the
 faults below, each with its failing case. A second reading of the plan added R8,
 the first review of the built circuit added R9, and the review of the later items
-added R10 to R12. R13 was found later in the built two-channel macro. Nothing
+added R10 to R12. R13 and R14 were found later in the built two-channel macro. Nothing
 in the first plan review was simulated, and R10's figures came partly from a probe
 deck of its review. The last column names the run that now covers each case.
 
@@ -148,3 +148,9 @@ deck of its review. The last column names the run that now covers each case.
      - medium
      - None yet. The crosstalk rows name their cases.
      - No bench runs it (``signoff/pending``, key crosstalk_shared_tap).
+   * - R14
+     - Six bare 1 Gohm resistors held the tap-selector followers' off nodes, so the
+       simulated selector was not the one to be drawn.
+     - medium
+     - 0.15/1 keepers switched by each follower's own signals.
+     - tests/test_kit_devices.py, and the rows that bench the selector.

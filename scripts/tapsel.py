@@ -157,10 +157,26 @@ def follower_lines(bus, sizes):
             "stacks the sink off, 0.14 nA from the bus at fast against 30 nA for the sink alone"),
         mos(f"xfm{bus}", mirror, disable, "vss", "vss", "nmos", 0.15, 0.13, "clamp while off, minimum size"),
         mos(f"xfx{bus}", first, disable, "vss", "vss", "nmos", 0.15, 0.13, "clamp while off, minimum size"),
+        "* Keepers hold the inner nodes while the follower is off. They are 1 um long because",
+        "* bench transfer lost its operating point at codes 384 and 955 with 0.13 um devices.",
+        "* The tail node is held at the bus, not at ground. From ground it would rise to its",
+        "* working level at each turn-on and drag the sense line, and so the new tap, through",
+        "* xf2's gate.",
+        mos(f"xfo{bus}", common, disable, f"bus{bus}", "vss", "nmos", 0.15, 1,
+            "passes the tail's 60 pA of leakage at fast to the bus"),
+        "* The sink goes to the supply once the foot is off. At ground the 4 um sink would leak",
+        "* 30 nA from the bus at fast, at the supply it leaks 0.6 nA into a bus at 0.15 V and",
+        "* none above 0.3 V. In power-down the bus is clamped to ground, so the sink is too.",
+        mos(f"xfk{bus}", sink, hold, f"k{sink}", "vdd", "pmos", 0.15, 1, "on only once the foot is off"),
+        mos(f"xfp{bus}", f"k{sink}", "pd", "vdd", "vdd", "pmos", 0.15, 1,
+            "off in power-down, where the sink would leak 59 nA into the clamped bus"),
+        mos(f"xfq{bus}", sink, "pd", "vss", "vss", "nmos", 0.15, 1, "power-down clamp"),
         "* Miller capacitor with a switched zero resistor. The switch opens before first is",
-        "* clamped, so the capacitor keeps its charge and never kicks the bus.",
+        "* clamped, and only then does xfz short the capacitor, which moves the zero node's own",
+        "* few fF and never kicks the bus.",
         mim(f"xfc{bus}", f"bus{bus}", zero, sizes["miller_side"], "0.29 pF, stable from 0.15 to 0.7 pF of bus"),
         mos(f"xfr{bus}", zero, enable, first, "vss", "nmos", sizes["zero_width"], 0.13, "about 5 kohm"),
+        mos(f"xfz{bus}", zero, disable, f"bus{bus}", "vss", "nmos", 0.15, 1, "holds the zero node at the bus while off"),
     ]
 
 
@@ -193,16 +209,6 @@ def netlist(sizes):
         f"csenseb senseb vss {sizes['sense_wire_ff']:g}f $ as sense A",
     ]
 
-    lines += ["", "* DC paths"]
-    lines += [
-        "* While a follower is off, its zero, sink and common nodes hang between off devices, and",
-        "* the DC code sweep of bench transfer lost its way at code 115. 1 Gohm gives each a DC",
-        "* path. It is a simulation aid, not a drawn device. It carries at most 1.3 nA, and with",
-        "* the Miller capacitor its time constant is 0.29 ms, far beyond any bench.",
-    ]
-    for bus in "ab":
-        lines += [f"rdc{node}{bus} {node}{bus} {rail} 1g $ simulation aid, a DC path for the operating point"
-                  for node, rail in (("zero", f"first{bus}"), ("sink", "vss"), ("common", "vdd"))]
     lines.append(".ends tapsel")
     return "\n".join(lines) + "\n"
 
