@@ -366,6 +366,29 @@ Whole-macro bench active too slow at a 5 ns step (bench active, slow)
    0.1 us before to 1.1 us after each PD release, by an isolated pulse source whose
    corners fall every 5 ns there, and may grow to 20 ns elsewhere.
 
+Whole-macro benches stopped at a reset release (benches active and top_2x, slow and typical)
+   With the keepers of the tap selector's followers in place (section Precharge of the tap
+   buses), bench active at typical stopped at 6.47 us and bench top_2x at slow at 0.73 us,
+   each with a step of 2.5e-20 s, where the Schmitt trigger of pwrctl's reset delay flips
+   after a PD release. A probe wrapped around psp103.osdi showed the first terminal
+   voltages outside the physical range at the gates of pwrctl's reset and READY devices,
+   from -14 to +101 V, and then through the whole macro. The trigger's output held only a
+   few fF of gates and drains, so little but the time step bounded its flip, and in these
+   benches, with the sequencer as RTL, the reset line held little more. A 0.25 pF MIM
+   capacitor on the trigger's output now slows the flip to a few ns, and the reset line
+   has a 150 fF wire estimate for its run to the sequencer's flip-flops. With both,
+   benches top, top_2x and active went through at typical, slow and fast (signoff sim, one
+   run each). Each alone, and a limit of 100 Newton iterations a time point (itl4), or 41
+   fF in the RTL wrapper for the flip-flops' eight reset pins, or a time point every 0.1
+   ns through each flip, still stopped at least one of them.
+
+Icarus time reversal at 0.92 us (bench top, fast)
+   With a 0.15/1 keeper from the zero node to the bus, the CI run of bench top at fast
+   stopped at 0.92 us with "time reversal" from Icarus: ngspice went back in time past
+   an event that the RTL had already taken. The keeper is now 0.15/10, which shorts the
+   Miller capacitor in about 80 ns instead of 8, and the run went through at 0.92 us
+   and to its end (signoff sim, one run).
+
 Power-down bench 2.4 times slower with channel B (bench pd, fast)
    Bench pd took 16 to 18 minutes on one thread with channel B in it, against 6.8 minutes
    before, and bench top 14 minutes at typical against about 6. Toggling B's code pins
@@ -492,13 +515,14 @@ because the unit gates keep pushing charge onto the bus while the channel's outp
 Closing the main switch earlier would hand that current to the string.
 
 Between code changes the tail and the pull-up are off and the sink is stacked off by its
-foot device, so the follower draws only leakage. Keepers of 0.15/1, switched by the
-follower's own signals, hold its inner nodes while it is off. The tail node goes to the
-bus, so the next turn-on lifts it only by the pair's gate-source voltage. The sink goes
-to the supply once the foot is off, and to ground in power-down, where the bus is
-clamped. The Miller capacitor is shorted to the bus once the zero switch has opened and
-the first stage is clamped, so the switch-off moves only the zero node's own charge. A
-fine-code change within a segment moves no bus and never starts the timer. A select that
+foot device, so the follower draws only leakage. Keepers switched by the follower's own
+signals hold its inner nodes while it is off. The tail node goes to the bus, so the next
+turn-on lifts it only by the pair's gate-source voltage. The sink goes to the supply
+once the foot is off, and to ground in power-down, where the bus is clamped. The Miller
+capacitor is shorted to the bus once the zero switch has opened and the first stage is
+clamped, through a 0.15/10 device (about 280 kohm, an 80 ns time constant with the
+capacitor), so the switch-off makes no fast edge. The other keepers are 0.15/1. A fine-
+code change within a segment moves no bus and never starts the timer. A select that
 rises during a window starts it again. At a DC operating point the timer sits charged
 and every selected main switch is closed, as bench transfer needs. The sizes and the
 reason for each are in scripts/tapsel.py, which writes spice/tapsel.spice.
@@ -591,8 +615,8 @@ Operating point lost at code 115 with the followers (bench transfer, typical)
    operating point. While a follower is off, its tail node (common), the node between its
    sink and the sink's foot device, and the zero resistor's node sat between off devices
    and a capacitor, the failure of channel B's sink lines in the static harness again.
-   Each is now held by a 0.15/1 keeper that conducts while the follower is off (tail
-   node and zero node to the bus, sink to the supply, or to ground in power-down).
+   Each is now held by a keeper that conducts while the follower is off (tail node and
+   zero node to the bus, sink to the supply, or to ground in power-down).
 
 No slow figure from the first hand runs (crosstalk case decks, slow)
    The slow runs of v2 and v3a stopped on a quoting error in the hand-run script, and

@@ -53,6 +53,7 @@ xdc5 vddl vss vddl vddl sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.
 xrdly vddl rdly vss rppd w=0.5u l=200u b=0 $ 104 kohm, with 1.5 pF 170 ns to the trip point at typical
 xcdly rdly vss cap_cmim w=31.6u l=31.6u $ 1.5 pF
 xnrdly rdly hgate vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties 1.5 pF in tens of ns
+xcrdb rdlyb vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, slows the trigger's flip to a few ns, so transient steps can follow it
 
 * Schmitt trigger on vddl, trips near 0.65 vddl on the way up
 xpst1 stp rdly vddl vddl sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
@@ -66,6 +67,7 @@ xpstf vss rdlyb stp vddl sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 xprs rstn rdlyb vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 20 reset pins and wire, about 0.2 pF, in 1 ns
 xnrs rstn rdlyb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same
 xnrk rstn hgate vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds rstn low while vddl is off
+crstn rstn vss 150f $ wire estimate, the reset line to the sequencer's flip-flops
 
 * READY = readyl and rstn and not pd
 * In power-down the pdb device at the foot of the stack is off, so a floating

@@ -214,6 +214,8 @@ make signoff          # the main job: logic, layout, the whole sign-off with its
 
 The test command is `make check`: it builds the logic and the layout from source, runs the Python
 tests, runs `signoff run` on each configuration in `signoff/` and prints the open items.
+Among the Python tests, `scripts/kit_devices.py` fails on any element of a block in `spice/`
+that is not a kit device, another block or a capacitor marked as a wire estimate.
 `make test` runs only the Python tests. While designing, one bench runs at one corner
 with `signoff sim signoff/cruvia.toml BENCH --corner typical`.
 
