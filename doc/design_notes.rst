@@ -376,18 +376,22 @@ Whole-macro benches stopped at a reset release (benches active and top_2x, slow 
    few fF of gates and drains, so little but the time step bounded its flip, and in these
    benches, with the sequencer as RTL, the reset line held little more. A 0.25 pF MIM
    capacitor on the trigger's output now slows the flip to a few ns, and the reset line
-   has a 150 fF wire estimate for its run to the sequencer's flip-flops. With both,
-   benches top, top_2x and active went through at typical, slow and fast (signoff sim, one
-   run each). Each alone, and a limit of 100 Newton iterations a time point (itl4), or 41
-   fF in the RTL wrapper for the flip-flops' eight reset pins, or a time point every 0.1
-   ns through each flip, still stopped at least one of them.
+   has a 150 fF wire estimate for its run to the sequencer's flip-flops. With both, and
+   the zero keeper at 0.15/10 (next note), benches top, top_2x and active went through at
+   typical, slow and fast (signoff sim, one run each). Each alone, and a limit of 100
+   Newton iterations a time point (itl4), or 41 fF in the RTL wrapper for the flip-flops'
+   eight reset pins, or a time point every 0.1 ns through each flip, still stopped at
+   least one of them.
 
 Icarus time reversal at 0.92 us (bench top, fast)
-   With a 0.15/1 keeper from the zero node to the bus, the CI run of bench top at fast
-   stopped at 0.92 us with "time reversal" from Icarus: ngspice went back in time past
-   an event that the RTL had already taken. The keeper is now 0.15/10, which shorts the
-   Miller capacitor in about 80 ns instead of 8, and the run went through at 0.92 us
-   and to its end (signoff sim, one run).
+   With the 0.15/1 keeper from the zero node to the bus, the CI run of 6f242e0 stopped
+   bench top at fast at 0.92 us with "time reversal" from Icarus: ngspice went back in
+   time past an event that the RTL had already taken. A 0.15/10 keeper (an 80 ns time
+   constant with the Miller capacitor, against 8 ns) let the run through, but in the CI
+   run of 9374e3a it raised the crosstalk row to 0.766, 0.514 and 1.26 LSB (typical,
+   slow, fast), against 0.567, 0.513 and 0.643 LSB with 0.15/1 in that of 6f242e0, and
+   two of the fifteen agreement samples stopped. The keeper is 0.15/1 again, with the
+   reset trigger's capacitors of the note above.
 
 Power-down bench 2.4 times slower with channel B (bench pd, fast)
    Bench pd took 16 to 18 minutes on one thread with channel B in it, against 6.8 minutes
@@ -520,9 +524,8 @@ signals hold its inner nodes while it is off. The tail node goes to the bus, so 
 turn-on lifts it only by the pair's gate-source voltage. The sink goes to the supply
 once the foot is off, and to ground in power-down, where the bus is clamped. The Miller
 capacitor is shorted to the bus once the zero switch has opened and the first stage is
-clamped, through a 0.15/10 device (about 280 kohm, an 80 ns time constant with the
-capacitor), so the switch-off makes no fast edge. The other keepers are 0.15/1. A fine-
-code change within a segment moves no bus and never starts the timer. A select that
+clamped, so the switch-off moves only the zero node's own charge. The keepers are 0.15/1.
+A fine-code change within a segment moves no bus and never starts the timer. A select that
 rises during a window starts it again. At a DC operating point the timer sits charged
 and every selected main switch is closed, as bench transfer needs. The sizes and the
 reason for each are in scripts/tapsel.py, which writes spice/tapsel.spice.

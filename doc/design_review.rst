@@ -152,6 +152,5 @@ deck of its review. The last column names the run that now covers each case.
      - Six bare 1 Gohm resistors held the tap-selector followers' off nodes, so the
        simulated selector was not the one to be drawn.
      - medium
-     - Kit keepers switched by each follower's own signals, 0.15/1 and 0.15/10 at the
-       zero node.
+     - 0.15/1 kit keepers switched by each follower's own signals.
      - tests/test_kit_devices.py, and the rows that bench the selector.

@@ -176,8 +176,7 @@ def follower_lines(bus, sizes):
         "* few fF and never kicks the bus.",
         mim(f"xfc{bus}", f"bus{bus}", zero, sizes["miller_side"], "0.29 pF, stable from 0.15 to 0.7 pF of bus"),
         mos(f"xfr{bus}", zero, enable, first, "vss", "nmos", sizes["zero_width"], 0.13, "about 5 kohm"),
-        mos(f"xfz{bus}", zero, disable, f"bus{bus}", "vss", "nmos", 0.15, 10,
-            "holds the zero node at the bus while off, 280 kohm at typical, 80 ns with the capacitor"),
+        mos(f"xfz{bus}", zero, disable, f"bus{bus}", "vss", "nmos", 0.15, 1, "holds the zero node at the bus while off"),
     ]
 
 
