@@ -391,7 +391,13 @@ Icarus time reversal at 0.92 us (bench top, fast)
    run of 9374e3a it raised the crosstalk row to 0.766, 0.514 and 1.26 LSB (typical,
    slow, fast), against 0.567, 0.513 and 0.643 LSB with 0.15/1 in that of 6f242e0, and
    two of the fifteen agreement samples stopped. The keeper is 0.15/1 again, with the
-   reset trigger's capacitors of the note above.
+   reset trigger's capacitors of the note above, and in the CI run of c1a642f bench top
+   at fast stopped at 0.92 us with the same time reversal, as did bench top_2x at fast.
+   Their six rows at fast are listed in signoff/pending. Earlier tries with the 0.15/1 keeper, each a signoff sim
+   of bench top at fast on a copy, stopped the same way: a finer step guard, a 4 ns
+   maximum step, and the common node without its clamp; a PMOS zero keeper switched by
+   enable stopped at 0.631 us, and a keeper from the zero node to the first node with a
+   time reversal.
 
 Power-down bench 2.4 times slower with channel B (bench pd, fast)
    Bench pd took 16 to 18 minutes on one thread with channel B in it, against 6.8 minutes

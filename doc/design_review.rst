@@ -153,4 +153,4 @@ deck of its review. The last column names the run that now covers each case.
        simulated selector was not the one to be drawn.
      - medium
      - 0.15/1 kit keepers switched by each follower's own signals.
-     - tests/test_kit_devices.py, and the rows that bench the selector.
+     - tests/test_kit_devices.py, and the CI run of c1a642f, with six rows open at fast.
