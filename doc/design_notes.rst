@@ -381,7 +381,9 @@ Whole-macro benches stopped at a reset release (benches active and top_2x, slow 
    typical, slow and fast (signoff sim, one run each). Each alone, and a limit of 100
    Newton iterations a time point (itl4), or 41 fF in the RTL wrapper for the flip-flops'
    eight reset pins, or a time point every 0.1 ns through each flip, still stopped at
-   least one of them.
+   least one of them. In the CI run of c1a642f, with the zero keeper at 0.15/1 again,
+   bench active went through at all three corners and benches top and top_2x at typical
+   and slow; their stops at fast are the next note's.
 
 Icarus time reversal at 0.92 us (bench top, fast)
    With the 0.15/1 keeper from the zero node to the bus, the CI run of 6f242e0 stopped
