@@ -383,23 +383,26 @@ Whole-macro benches stopped at a reset release (benches active and top_2x, slow 
    eight reset pins, or a time point every 0.1 ns through each flip, still stopped at
    least one of them. In the CI run of c1a642f, with the zero keeper at 0.15/1 again,
    bench active went through at all three corners and benches top and top_2x at typical
-   and slow; their stops at fast are the next note's.
+   and slow; their error at fast is the next note's.
 
-Icarus time reversal at 0.92 us (bench top, fast)
-   With the 0.15/1 keeper from the zero node to the bus, the CI run of 6f242e0 stopped
-   bench top at fast at 0.92 us with "time reversal" from Icarus: ngspice went back in
-   time past an event that the RTL had already taken. A 0.15/10 keeper (an 80 ns time
-   constant with the Miller capacitor, against 8 ns) let the run through, but in the CI
-   run of 9374e3a it raised the crosstalk row to 0.766, 0.514 and 1.26 LSB (typical,
-   slow, fast), against 0.567, 0.513 and 0.643 LSB with 0.15/1 in that of 6f242e0, and
-   two of the fifteen agreement samples stopped. The keeper is 0.15/1 again, with the
-   reset trigger's capacitors of the note above, and in the CI run of c1a642f bench top
-   at fast stopped at 0.92 us with the same time reversal, as did bench top_2x at fast.
-   Their six rows at fast are listed in signoff/pending. Earlier tries with the 0.15/1 keeper, each a signoff sim
-   of bench top at fast on a copy, stopped the same way: a finer step guard, a 4 ns
-   maximum step, and the common node without its clamp; a PMOS zero keeper switched by
-   enable stopped at 0.631 us, and a keeper from the zero node to the first node with a
-   time reversal.
+Icarus time reversal at 0.92 us (benches top and top_2x, fast)
+   With the 0.15/1 keeper from the zero node to the bus, benches top and top_2x at fast
+   ran to their end in the CI runs of 6f242e0 and c1a642f but printed "Error: time
+   reversal" from Icarus at 0.92 us, after ngspice's "XSPICE time is behind vtime", so
+   signoff took no figure from them. The RTL had run to an output at 0.9218 us; with
+   d_cosim's default output delay of 1 ns, d_cosim cut the 5 ns time point back to just
+   after that output, and ngspice then took a time point 0.7 ns before it. A 0.15/10
+   keeper let the run through (CI run of 9374e3a) but raised crosstalk at fast to 1.26
+   LSB, and a finer step guard, a 4 ns maximum step, no common-node clamp, a PMOS zero
+   keeper and a keeper to the first node each still stopped or printed the error. The
+   harness now gives d_cosim a 25 ns output delay, above the largest maximum step of the
+   benches that use it (20 ns in bench active), so an output always lands after the time
+   point that ran the RTL and no time point is cut back. The sequencer's outputs, and so
+   the whole wake sequence, come 25 ns later. With it (signoff sim, one run each), bench
+   top at fast gave settling 0.449 us, wake-up 2.28 us, INL after wake-up 0.314 LSB and
+   READY error 0.0023 LSB, and bench top_2x at fast settling 0.634 us and wake-up 2.57 us;
+   bench active gave READY after a second release of 3.96, 4.05 and 3.95 us (typical,
+   slow, fast), 5 to 32 ns later than in the CI run of c1a642f.
 
 Power-down bench 2.4 times slower with channel B (bench pd, fast)
    Bench pd took 16 to 18 minutes on one thread with channel B in it, against 6.8 minutes

@@ -31,7 +31,13 @@ xbuf_boost boost boost_a vddl vss sg13g2_buf_1
 xbuf_out_en out_en out_en_a vddl vss sg13g2_buf_1
 xbuf_readyl readyl readyl_a vddl vss sg13g2_buf_1
 .model seq_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cruvia_seq.vvp"]
+* d_cosim's delay is the RTL outputs' lag behind their clock edge. Above the largest
+* maximum step of the benches that use this harness (20 ns in bench active), an output
+* always lands after the time point that ran the RTL. At the default 1 ns d_cosim cuts
+* that time point back to the output, and in bench top at fast ngspice then took a time
+* point before the time that Icarus had already run to ("time reversal" from Icarus).
+* 25 ns against a 100 ns clock period delays the whole wake sequence by 25 ns.
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cruvia_seq.vvp"] delay=25n
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef=0
 
 xcore vdd vss vrefp vrefn out fb fb outb fbb fbb sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10

@@ -241,7 +241,9 @@ must be high while VDD ramps in any use of the macro. In top and active the cloc
 feeds only the RTL's input bridge, so the bench drives it with a 10 MHz sine, which has
 no corners to restart the time step; the bridge switches at VDD/2 at the first time
 point past each crossing, so an edge comes at most one maximum step (5 ns in top, 20 ns
-in active outside the release windows) late.
+in active outside the release windows) late. The RTL's outputs then come 25 ns after
+their clock edge (d_cosim's output delay, set above the largest maximum step so that
+ngspice never cuts back a time point that Icarus has already run past).
 
 The active current (bench active, midscale, READY high, clock running) is the VDD
 current of everything that is transistors there: the analog core, pwrctl, the
