@@ -116,7 +116,7 @@ Changing SPAN
    SPAN may change only while PD is high. SPAN enters only a NAND gate with PDB, so a
    floating SPAN can draw no current in power-down: the gate's pull-down stack is open
    while PDB is low. Bench pd holds SPAN high (0.394 uA at fast in the CI run of
-   c1a642f). signoff sim of bench pd at fast on a copy with SPAN held at half the supply,
+   1b7eb02). signoff sim of bench pd at fast on a copy with SPAN held at half the supply,
    where a CMOS input draws most, read 0.384 uA. No bench leaves SPAN truly floating.
    If SPAN moves while PD is low, the feedback path, the Miller half and the reference
    buffer change at once, and READY stays high. The buffer needs about 0.7 us to start
@@ -254,9 +254,8 @@ capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs).
      - schematic
 
 With channel B and the precharged tap selector in, these figures changed or are new.
-These come from ``bash .ci/run`` on a clean clone of commit c1a642f (SPAN low; 26 of the 32 items of the rows passed in configuration cruvia; the six others, the rows at fast of benches top and top_2x, are now open items, and the run's planted faults and verdict were not read here), where
-benches top and top_2x stopped at fast with a time reversal between ngspice and Icarus, so
-their rows have no fast figure (``signoff/pending``), and except the rows that name the run of 1d878aa:
+These come from ``bash .ci/run`` on a clean clone of commit 1b7eb02 (SPAN low; 31 of the 32 items of the rows passed in configuration cruvia; bench span_inl_2x at slow ran past its 30-minute time-out, and the run was stopped before its planted faults and verdict),
+except the rows that name the run of 1d878aa:
 the current with ENB low was not printed later, and the later power-down figure is taken
 with SPAN high (2x table). ``README.md`` has the whole list.
 
@@ -275,43 +274,43 @@ with SPAN high (2x table). ``README.md`` has the whole list.
      - 0.567
      - 0.513
      - 0.643
-     - CI run of c1a642f
+     - CI run of 1b7eb02
    * - Channel B settling, 0.15 to 0.45 V (us)
      - 2
      - 0.609
      - 0.801
      - 0.448
-     - CI run of c1a642f
+     - CI run of 1b7eb02
    * - Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV)
      - 2.1
      - 1.70
      -
      -
-     - CI run of c1a642f
+     - CI run of 1b7eb02
    * - Midscale offset sigma, 30 samples, 1.14 V (mV)
      - 1.5 (stretch)
      - 1.15
      -
      -
-     - CI run of c1a642f (0.934 in that of 5004f64, bare selector)
+     - CI run of 1b7eb02 (0.934 in that of 5004f64, bare selector)
    * - INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB)
      - 0.5
      - 0.095
      - 0.074
-     -
-     - CI run of c1a642f
+     - 0.314
+     - CI run of 1b7eb02
    * - Settling of the 0.15 to 0.45 V step, B on (us)
      - 2
      - 0.610
      - 0.801
-     -
-     - CI run of c1a642f
+     - 0.449
+     - CI run of 1b7eb02
    * - Active VDD current, both channels at 512 (uA)
      - 100
      - 67.5
      - 45.9
      - 103.0
-     - CI run of c1a642f (row at typical)
+     - CI run of 1b7eb02 (row at typical)
    * - Same, ENB low (uA)
      -
      - 35.5
@@ -338,8 +337,7 @@ offset at fast (4.0 mV with no mismatch against 1.0 mV before). No row judges it
 the difference between the channels cancels it.
 
 In 2x span (SPAN high) these figures come from ``bash .ci/run`` on a clean clone of
-commit c1a642f (26 of the 32 items of the rows passed in configuration cruvia; the six others, the rows at fast of benches top and top_2x, are now open items, and the run's planted faults and verdict were not read here). The 2x curves below were drawn from the tables of the run of 2d0ee61,
-with 1 Gohm resistors in the selector. The step is
+commit 1b7eb02 (31 of the 32 items of the rows passed in configuration cruvia; bench span_inl_2x at slow ran past its 30-minute time-out, and the run was stopped before its planted faults and verdict). The 2x curves below were drawn from the tables of that run. The step is
 judged to 1 LSB of 586 uV.
 
 .. list-table::
@@ -356,74 +354,74 @@ judged to 1 LSB of 586 uV.
      - 0.0222
      - 0.0268
      - 0.0236
-     - CI run of c1a642f
+     - CI run of 1b7eb02
    * - INL in 2x over codes 32 k and 1023 (LSB)
      - 0.5
      - 0.265
      - 0.233
      - 0.446
-     - CI run of c1a642f
+     - CI run of 1b7eb02 (slow: CI run of c1a642f, the same circuit and bench; in that of 1b7eb02 the bench ran past its time-out at slow)
    * - Settling of the 0.15 to 0.75 V step to 1 LSB of 586 uV (us)
      - 2
      - 0.853
      - 1.10
-     -
-     - CI run of c1a642f
+     - 0.634
+     - CI run of 1b7eb02
    * - Wake-up in 2x to 1 LSB (us)
      - 5
-     - 2.67
-     - 2.80
-     -
-     - CI run of c1a642f
+     - 2.70
+     - 2.83
+     - 2.57
+     - CI run of 1b7eb02
    * - Phase margin in 2x, worst of codes 0, 512, 1023, two injections (deg)
      - at least 55
      - 72.7
      - 74.5
      - 68.7
-     - CI run of c1a642f
+     - CI run of 1b7eb02
    * - Phase margin of refbuf into its divider (deg)
      - at least 55
      - 65.7
      - 71.5
      - 60.6
-     - CI run of c1a642f
+     - CI run of 1b7eb02
    * - Output noise in 2x, 1 kHz to 1 MHz (uV rms)
      - 150
      - 119.2
      - 112.3
      - 125.6
-     - CI run of c1a642f
+     - CI run of 1b7eb02
    * - Active VDD current in 2x, both channels at 512 (uA)
      - 100
      - 84.7
      -
      -
-     - CI run of c1a642f
+     - CI run of 1b7eb02
    * - Crosstalk in 2x, held line's worst peak, other channel stepping 0 to 1023 and
        back, held at 16, 512 or 1008 (LSB)
      - 1
      - 0.374
      - 0.354
      - 0.405
-     - CI run of c1a642f
+     - CI run of 1b7eb02
    * - Line at READY after a wake that changes to 2x (LSB)
      - 1
-     - 0.0134
-     - 0.0151
-     - 0.00677
-     - CI run of c1a642f
+     - 0.0129
+     - 0.0157
+     - 0.00715
+     - CI run of 1b7eb02
    * - READY after that wake (us)
      - 5
-     - 3.93
-     - 4.04
-     - 3.93
-     - CI run of c1a642f
+     - 3.96
+     - 4.05
+     - 3.95
+     - CI run of 1b7eb02
    * - Power-down VDD current, SPAN and ENB high (uA)
      - 1
      -
      -
      - 0.394
-     - CI run of c1a642f
+     - CI run of 1b7eb02
 
 In the CI run of 2d0ee61, code 0 in 2x reads 158.3, 156.8 and 162.4 mV and the LSB is
 567, 568 and 565 uV at typical, slow and fast: the offset and gain errors of unity mode, doubled about VB.
@@ -441,13 +439,13 @@ Curves
 ------
 
 Every plot was made by ``make plots`` (``scripts/plots.py``) from the tables of a CI
-run, and names that run: all of them come from the run of 2d0ee61, whose tap selector
-held its followers' off nodes with 1 Gohm resistors in place of today's kit keepers.
+run, and names that run: all of them come from the tables of the run of 1b7eb02, which
+was stopped before its planted faults and verdict.
 
 .. image:: plots/transfer_inl_dnl.png
    :alt: INL and DNL of all 1024 codes at typical
 
-The transfer at typical. The INL bows by 0.08 LSB over the range, and each segment adds
+The transfer at typical. The INL bows by about 0.1 LSB over the range, and each segment adds
 a small ripple from the interpolation.
 
 .. image:: plots/wake_and_step.png

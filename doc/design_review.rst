@@ -153,4 +153,4 @@ deck of its review. The last column names the run that now covers each case.
        simulated selector was not the one to be drawn.
      - medium
      - 0.15/1 kit keepers switched by each follower's own signals.
-     - tests/test_kit_devices.py, and the CI run of c1a642f, with six rows open at fast.
+     - tests/test_kit_devices.py, and the CI run of 1b7eb02 (31 of 32 row items; span_inl_2x at slow ran past its time-out).

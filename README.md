@@ -83,39 +83,33 @@ same corner. The datasheet (`doc/datasheet.rst`) has the same table with its cur
 ### Two channels
 
 The table above is the one-channel macro's. With channel B and the precharged tap
-selector in, these figures come from `bash .ci/run` on a clean clone of commit c1a642f,
-with the 2x span blocks in and SPAN low (1 h 35 min for the rows on 8 cores, 26 of the 32 items of the rows passed in configuration cruvia; the six others, the rows at fast of benches top and top_2x, are now open items, and the run's planted faults and verdict were not read here). The rows that
+selector in, these figures come from `bash .ci/run` on a clean clone of commit 1b7eb02,
+with the 2x span blocks in and SPAN low (1 h 46 min for the rows on 8 cores, 31 of the 32 items of the rows passed in configuration cruvia; bench span_inl_2x at slow ran past its 30-minute time-out, and the run was stopped before its planted faults and verdict). The rows that
 name the CI run of 1d878aa (1 h 24 min, before the 2x span) hold figures that the later
-runs did not print; the power-down current of c1a642f, with SPAN high, is in the 2x table
-below. In the run of c1a642f benches top and top_2x stopped at fast at 0.92 us with a time
-reversal between ngspice and Icarus (d_cosim), so their rows have no fast figure here;
-they are listed in `signoff/pending`. With a 0.15/10 zero keeper in the selector in
-place of 0.15/1 both went through (settling 0.420 us, wake-up 2.26 us, INL after
-wake-up 0.040 LSB, READY error 0.0023 LSB at fast; in 2x, settling 0.631 us and wake-up
-2.55 us; CI run of 9374e3a), but that keeper raised the crosstalk row at fast to 1.26
-LSB, so it was taken out.
+runs did not print; the power-down current of 1b7eb02, with SPAN high, is in the 2x table
+below.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Crosstalk, held line's worst peak, other channel stepping 0 to 1023 and back, held at 16, 512 or 1008 (LSB) | 1 | 0.567 | 0.513 | 0.643 | CI run of c1a642f |
-| Channel B settling, 0.15 to 0.45 V (us) | 2 | 0.609 | 0.801 | 0.448 | CI run of c1a642f |
-| Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.70 |  |  | CI run of c1a642f |
-| Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 1.15 |  |  | CI run of c1a642f (0.934 in that of 5004f64, bare selector) |
-| Output noise, 1 kHz to 1 MHz (uV rms) | 150 (stretch) | 49.9 | 48.6 | 51.3 | CI run of c1a642f |
-| Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | CI run of c1a642f |
-| Fine-segment INL, highest segment, both configurations (LSB) | 0.5 | 0.0257 | 0.0309 | 0.0273 | CI run of c1a642f |
-| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.106 |  |  | CI run of c1a642f |
-| INL of codes 0 to 63 (LSB) | 0.5 |  | 0.034 | 0.071 | CI run of c1a642f |
-| Settling of the 0.15 to 0.45 V step, B on at 512 (us) | 2 | 0.610 | 0.801 |  | CI run of c1a642f |
-| Wake-up to 1 LSB, B on (us) | 5 | 1.92 | 1.90 |  | CI run of c1a642f |
-| INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB) | 0.5 | 0.095 | 0.074 |  | CI run of c1a642f |
-| Output error when READY rises (LSB) | 1 | 0.0011 | 0.0009 |  | CI run of c1a642f |
-| Phase margin, worst of codes 0, 512, 1023 (deg) | 55 | 72.7 | 73.5 | 70.8 | CI run of c1a642f |
-| Active VDD current, both channels at 512 (uA) | 100 | 67.5 | 45.9 | 103.0 | CI run of c1a642f (row at typical) |
+| Crosstalk, held line's worst peak, other channel stepping 0 to 1023 and back, held at 16, 512 or 1008 (LSB) | 1 | 0.567 | 0.513 | 0.643 | CI run of 1b7eb02 |
+| Channel B settling, 0.15 to 0.45 V (us) | 2 | 0.609 | 0.801 | 0.448 | CI run of 1b7eb02 |
+| Sigma of OUT minus OUTB at midscale, 30 samples, 1.14 V (mV) | 2.1 | 1.70 |  |  | CI run of 1b7eb02 |
+| Midscale offset sigma, 30 samples, 1.14 V (mV) | 1.5 (stretch) | 1.15 |  |  | CI run of 1b7eb02 (0.934 in that of 5004f64, bare selector) |
+| Output noise, 1 kHz to 1 MHz (uV rms) | 150 (stretch) | 49.9 | 48.6 | 51.3 | CI run of 1b7eb02 |
+| Bias current after a supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | CI run of 1b7eb02 |
+| Fine-segment INL, highest segment, both configurations (LSB) | 0.5 | 0.0257 | 0.0309 | 0.0273 | CI run of 1b7eb02 |
+| 10-bit INL, all 1024 codes (LSB) | 0.5 | 0.106 |  |  | CI run of 1b7eb02 |
+| INL of codes 0 to 63 (LSB) | 0.5 |  | 0.034 | 0.071 | CI run of 1b7eb02 |
+| Settling of the 0.15 to 0.45 V step, B on at 512 (us) | 2 | 0.610 | 0.801 | 0.449 | CI run of 1b7eb02 |
+| Wake-up to 1 LSB, B on (us) | 5 | 1.95 | 1.93 | 2.28 | CI run of 1b7eb02 |
+| INL at codes 256, 512, 768, 1008 after wake-up, B on (LSB) | 0.5 | 0.095 | 0.074 | 0.314 | CI run of 1b7eb02 |
+| Output error when READY rises (LSB) | 1 | 0.0011 | 0.0008 | 0.0023 | CI run of 1b7eb02 |
+| Phase margin, worst of codes 0, 512, 1023 (deg) | 55 | 72.7 | 73.5 | 70.8 | CI run of 1b7eb02 |
+| Active VDD current, both channels at 512 (uA) | 100 | 67.5 | 45.9 | 103.0 | CI run of 1b7eb02 (row at typical) |
 | Same, ENB low (uA) | | 35.5 | 24.3 | 54.7 | CI run of 1d878aa |
-| READY after a second release (us) | 5 | 3.93 | 4.04 | 3.93 | CI run of c1a642f |
+| READY after a second release (us) | 5 | 3.96 | 4.05 | 3.95 | CI run of 1b7eb02 |
 | Power-down VDD current, B's code pins toggling (uA) | 1 | | | 0.334 | CI run of 1d878aa |
-| Model against transistors, worst of 5 samples (LSB) | 0.1 | 0.0334 | 0.0405 | 0.0337 | CI run of c1a642f |
+| Model against transistors, worst of 5 samples (LSB) | 0.1 | 0.0334 | 0.0405 | 0.0337 | CI run of 1b7eb02 |
 
 A step onto a segment that shares a mid-string tap with the held channel (for example
 0 to 511 with the held channel at 512, in either span) moves the held line by more than
@@ -160,27 +154,27 @@ figures show the overshoot harmless at every corner (`doc/design_notes.rst`).
 
 ### 2x span
 
-With SPAN high, these rows come from `bash .ci/run` on a clean clone of commit c1a642f
-(1 h 35 min for the rows, 26 of the 32 items of the rows passed in configuration cruvia; the six others, the rows at fast of benches top and top_2x, are now open items, and the run's planted faults and verdict were not read here); before that, the run of 2d0ee61, with 1 Gohm resistors in
+With SPAN high, these rows come from `bash .ci/run` on a clean clone of commit 1b7eb02
+(1 h 46 min for the rows, 31 of the 32 items of the rows passed in configuration cruvia; bench span_inl_2x at slow ran past its 30-minute time-out, and the run was stopped before its planted faults and verdict); before that, the run of 2d0ee61, with 1 Gohm resistors in
 the selector, ended both configurations with SIGNOFF PASS (1 h 28 min). A clean-clone run of an earlier
 cut (not in this history) had given the same figure in every 2x row, but its model bench
-at slow did not find its operating point in time (below). The unity rows of the run of c1a642f are in the table
+at slow did not find its operating point in time (below). The unity rows of the run of 1b7eb02 are in the table
 of two channels above; its power-down current, 0.394 uA at fast, is taken with SPAN high.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Fine-segment INL in 2x, highest segment (LSB) | 0.5 | 0.0222 | 0.0268 | 0.0236 | CI run of c1a642f |
-| INL in 2x over codes 32 k and 1023 (LSB) | 0.5 | 0.265 | 0.233 | 0.446 | CI run of c1a642f |
-| Settling of the 0.15 to 0.75 V step to 1 LSB of 586 uV (us) | 2 | 0.853 | 1.10 |  | CI run of c1a642f |
-| Wake-up in 2x to 1 LSB (us) | 5 | 2.67 | 2.80 |  | CI run of c1a642f |
-| Phase margin in 2x, worst of codes 0, 512, 1023, two injections (deg) | at least 55 | 72.7 | 74.5 | 68.7 | CI run of c1a642f |
-| Phase margin of refbuf into its divider (deg) | at least 55 | 65.7 | 71.5 | 60.6 | CI run of c1a642f |
-| Output noise in 2x, 1 kHz to 1 MHz (uV rms) | 150 | 119.2 | 112.3 | 125.6 | CI run of c1a642f |
-| Active VDD current in 2x, both channels at 512 (uA) | 100 | 84.7 |  |  | CI run of c1a642f |
-| Crosstalk in 2x, held line's worst peak, other channel stepping 0 to 1023 and back, held at 16, 512 or 1008 (LSB) | 1 | 0.374 | 0.354 | 0.405 | CI run of c1a642f |
-| Line at READY after a wake that changes to 2x (LSB) | 1 | 0.0134 | 0.0151 | 0.00677 | CI run of c1a642f |
-| READY after that wake (us) | 5 | 3.93 | 4.04 | 3.93 | CI run of c1a642f |
-| Power-down VDD current, SPAN and ENB high (uA) | 1 |  |  | 0.394 | CI run of c1a642f |
+| Fine-segment INL in 2x, highest segment (LSB) | 0.5 | 0.0222 | 0.0268 | 0.0236 | CI run of 1b7eb02 |
+| INL in 2x over codes 32 k and 1023 (LSB) | 0.5 | 0.265 | 0.233 | 0.446 | CI run of 1b7eb02 (slow: CI run of c1a642f, the same circuit and bench; in that of 1b7eb02 the bench ran past its time-out at slow) |
+| Settling of the 0.15 to 0.75 V step to 1 LSB of 586 uV (us) | 2 | 0.853 | 1.10 | 0.634 | CI run of 1b7eb02 |
+| Wake-up in 2x to 1 LSB (us) | 5 | 2.70 | 2.83 | 2.57 | CI run of 1b7eb02 |
+| Phase margin in 2x, worst of codes 0, 512, 1023, two injections (deg) | at least 55 | 72.7 | 74.5 | 68.7 | CI run of 1b7eb02 |
+| Phase margin of refbuf into its divider (deg) | at least 55 | 65.7 | 71.5 | 60.6 | CI run of 1b7eb02 |
+| Output noise in 2x, 1 kHz to 1 MHz (uV rms) | 150 | 119.2 | 112.3 | 125.6 | CI run of 1b7eb02 |
+| Active VDD current in 2x, both channels at 512 (uA) | 100 | 84.7 |  |  | CI run of 1b7eb02 |
+| Crosstalk in 2x, held line's worst peak, other channel stepping 0 to 1023 and back, held at 16, 512 or 1008 (LSB) | 1 | 0.374 | 0.354 | 0.405 | CI run of 1b7eb02 |
+| Line at READY after a wake that changes to 2x (LSB) | 1 | 0.0129 | 0.0157 | 0.00715 | CI run of 1b7eb02 |
+| READY after that wake (us) | 5 | 3.96 | 4.05 | 3.95 | CI run of 1b7eb02 |
+| Power-down VDD current, SPAN and ENB high (uA) | 1 |  |  | 0.394 | CI run of 1b7eb02 |
 
 The 2x noise is about twice the unity figure with the divider's thermal noise on top
 (about 57 uV at the line by hand). The dividers and the reference buffers add 17 uA to
